@@ -1,0 +1,27 @@
+* pocketwave six-cell gain array
+
+.subckt pw_array B1 B2 B3 B4 B5 B6 C1 C2 C3 C4 C5 C6 VCAS RNG GND
+x1 B1 C1 VCAS RNG GND pw_cell
+x2 B2 C2 VCAS RNG GND pw_cell
+x3 B3 C3 VCAS RNG GND pw_cell
+x4 B4 C4 VCAS RNG GND pw_cell
+x5 B5 C5 VCAS RNG GND pw_cell
+x6 B6 C6 VCAS RNG GND pw_cell
+
+* wire-load estimate, base feeds (via stack under the base-line landing)
+* Drop these once the extracted array replaces this netlist.
+cwb1 B1 GND 2f
+cwb2 B2 GND 2f
+cwb3 B3 GND 2f
+cwb4 B4 GND 2f
+cwb5 B5 GND 2f
+cwb6 B6 GND 2f
+
+* wire-load estimate, collector feeds
+cwc1 C1 GND 3f
+cwc2 C2 GND 3f
+cwc3 C3 GND 3f
+cwc4 C4 GND 3f
+cwc5 C5 GND 3f
+cwc6 C6 GND 3f
+.ends pw_array

@@ -1,0 +1,62 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 60 -700 0 0 {name=p1 lab=B}
+C {devices/iopin.sym} 60 -670 0 0 {name=p2 lab=C}
+C {devices/ipin.sym} 60 -640 0 0 {name=p3 lab=VCAS}
+C {devices/ipin.sym} 60 -610 0 0 {name=p4 lab=RNG}
+C {devices/iopin.sym} 60 -580 0 0 {name=p5 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 -500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l1 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l2 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l3 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=l4 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 420 -380 0 1 {name=l5 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 380 -350 0 0 {name=l6 sig_type=std_logic lab=BASE}
+C {devices/lab_pin.sym} 420 -320 0 1 {name=l7 sig_type=std_logic lab=EMIT}
+C {devices/lab_pin.sym} 420 -350 0 1 {name=l8 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 200 -350 0 0 {name=RB w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 -380 0 0 {name=l9 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 sig_type=std_logic lab=BASE}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=EMIT}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
+C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 600 -120 0 0 {name=l14 sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l15 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l16 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l17 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l18 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RG w=0.5e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 -180 0 0 {name=l19 sig_type=std_logic lab=RNG}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l20 sig_type=std_logic lab=GATE}
+C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RD w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=5}
+C {devices/lab_pin.sym} 1000 -530 0 0 {name=l21 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 1000 -470 0 0 {name=l22 sig_type=std_logic lab=BYPASS}
+C {sg13g2_pr/cap_cmim.sym} 1000 -350 0 0 {name=CB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -380 0 0 {name=l23 sig_type=std_logic lab=BYPASS}
+C {devices/lab_pin.sym} 1000 -320 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=RS w=1e-6 l=5.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -530 0 0 {name=l25 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1200 -470 0 0 {name=l26 sig_type=std_logic lab=SHUNT}
+C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=CS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -380 0 0 {name=l27 sig_type=std_logic lab=SHUNT}
+C {devices/lab_pin.sym} 1200 -320 0 0 {name=l28 sig_type=std_logic lab=GND}
+T {Nx=3 cascode} 460 -540 0 0 0.2 0.2 {}
+T {Nx=4 lowers re and hi-injection} 460 -390 0 0 0.2 0.2 {}
+T {70 ohm base resistor keeps Re(Zin) > 0} 80 -300 0 0 0.2 0.2 {}
+T {5.6 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
+T {55.6 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
+T {50u keeps Coff near 30 fF} 860 -200 0 0 0.2 0.2 {}
+T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
+T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
+T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
+T {1.5k output loss for K and mu} 1240 -520 0 0 0.2 0.2 {}
+T {0.5 pF DC block} 1240 -370 0 0 0.2 0.2 {}
+T {MOS junction areas are computed by the kit from w and ng} 560 -60 0 0 0.2 0.2 {}
