@@ -28,7 +28,9 @@ C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
 C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l14 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.0e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l15 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l16 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l17 sig_type=std_logic lab=GND}

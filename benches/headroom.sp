@@ -1,0 +1,87 @@
+pocketwave headroom, every state at the corner's supply
+
+xdut rfin out en range iref vcc vddl 0 pocketwave
+
+* power-up with VCC first, later power-down and power-up with VDDL first
+vcc vcc 0 pwl(0 0 10n {vdd} 700n {vdd} 710n 0 800n 0 810n {vdd})
+vddl vddl 0 pwl(0 0 50n 0 60n {vddl} 700n {vddl} 710n 0 750n 0 760n {vddl})
+
+* IREF open from 600 ns to 710 ns
+iref 0 iref pwl(0 100u 600n 100u 600.1n 0 710n 0 710.1n 100u)
+rref iref 0 1meg
+
+* EN and RANGE, 100 ps edges through 200 ohm
+ven endrive 0 pwl(0 0 100n 0 100.1n {vddl} 520n {vddl} 520.1n 0 610n 0 610.1n {vddl} 700n {vddl} 710n 0 770n 0 770.1n {vddl})
+ren endrive en 200
+vrange rangedrive 0 pwl(0 0 50n 0 60n {vddl} 240n {vddl} 240.1n 0 430n 0 430.1n {vddl} 700n {vddl} 710n 0 770n 0 770.1n {vddl})
+rrange rangedrive range 200
+
+* 10 GHz tones: -17 dBm (about -6 dBm out, high range), then -10 dBm in each range
+venvelope envelope 0 pwl(0 0 220n 0 220.05n 0.0892 225n 0.0892 225.05n 0.2 230n 0.2 230.05n 0 420n 0 420.05n 0.2 425n 0.2 425.05n 0)
+bemf emf 0 v = v(envelope)*sin(2*pi*10e9*time)
+rsource emf src 50
+cblock src rfin 100p
+rload out 0 50
+
+.options method=gear reltol=1e-4
+.save i(vcc) v(out)
+.save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6)
+.save v(xdut.xarray.x1.mid) v(xdut.xarray.x2.mid) v(xdut.xarray.x3.mid)
+.save v(xdut.xarray.x4.mid) v(xdut.xarray.x5.mid) v(xdut.xarray.x6.mid)
+.save v(xdut.xarray.x1.emit) v(xdut.xarray.x2.emit) v(xdut.xarray.x3.emit)
+.save v(xdut.xarray.x4.emit) v(xdut.xarray.x5.emit) v(xdut.xarray.x6.emit)
+
+.control
+set num_threads=1
+
+tran 10p 970n 0 50p
+
+* every cell HBT
+let vce_max = 0
+foreach k 1 2 3 4 5 6
+  let upper = vecmax(v(xdut.c$k) - v(xdut.xarray.x$k.mid))
+  let lower = vecmax(v(xdut.xarray.x$k.mid) - v(xdut.xarray.x$k.emit))
+  if upper > vce_max
+    let vce_max = upper
+  end
+  if lower > vce_max
+    let vce_max = lower
+  end
+end
+let vce_cells = vce_max
+
+* supply current in each state: the Vce figure counts only if every enabled state really ran
+* windows: VDDL down, disabled, high range, low range, disabled again, IREF open, VDDL first
+compose starts values 20e-9 70e-9 200e-9 400e-9 560e-9 650e-9 950e-9
+compose stops values 50e-9 100e-9 220e-9 420e-9 600e-9 700e-9 970e-9
+compose enabled values 0 0 1 1 0 0 1
+let icc = -i(vcc)
+let failed = 0
+let j = 0
+while j < 7
+  let t0 = starts[j]
+  let t1 = stops[j]
+  let inside = (time ge t0) and (time le t1)
+  let least = vecmin(icc*inside + (1 - inside))*1000
+  let most = vecmax(icc*inside)*1000
+  if enabled[j] > 0
+    if least < 15
+      echo "state $&j should be enabled, but VCC draws only $&least mA"
+      let failed = failed + 1
+    end
+  else
+    if most > 1
+      echo "state $&j should be off, but VCC draws $&most mA"
+      let failed = failed + 1
+    end
+  end
+  let j = j + 1
+end
+
+if failed > 0
+  quit 1
+end
+echo "vce_cells_v = $&vce_cells"
+echo "vce_max_v = $&vce_max"
+.endc
+.end

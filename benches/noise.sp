@@ -1,0 +1,62 @@
+pocketwave noise figure, high range
+
+xdut rfin out en range iref vcc vddl 0 pocketwave
+
+vsrc emf 0 dc 0 ac 1
+rsource emf src 50
+cblock src rfin 100p
+* the load is noiseless, so only the amplifier and the source count
+rload out 0 50 noisy=0
+
+vcc vcc 0 dc {vdd}
+vddl vddl 0 dc {vddl}
+iref 0 iref dc 100u
+rref iref 0 1meg
+ven endrive 0 dc {vddl}
+ren endrive en 200
+vrange rangedrive 0 dc {vddl}
+rrange rangedrive range 200
+
+* poly resistor noise check: each kit resistor against an ideal one of its own value
+vpoly polyin 0 dc 1 ac 1
+xrppd polyin n_rppd 0 rppd w=1e-6 l=4e-6 m=1 b=0
+rrppd n_rppd 0 1k
+xrsil polyin n_rsil 0 rsil w=1e-6 l=20e-6 m=1 b=0
+rrsil n_rsil 0 1k
+xrhigh polyin n_rhigh 0 rhigh w=1e-6 l=1e-6 m=1 b=0
+rrhigh n_rhigh 0 1k
+videal idealin 0 dc 0 ac 1
+rideal idealin idealout 1k
+rtie idealout 0 1k
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+
+op
+let icc = -i(vcc)
+if icc < 15m
+  echo "amplifier not enabled: VCC draws $&icc A"
+  quit 1
+end
+
+noise v(out) vsrc dec 20 1e9 100e9
+wrdata noise.txt inoise_spectrum
+
+* kit resistors must be noisy: compare each with an ideal resistor of the same value
+foreach kind rppd rsil rhigh
+  op
+  let rkit = (v(polyin) - v(n_$kind))/(v(n_$kind)/1000)
+  alter rideal = $&rkit
+  noise v(idealout) videal lin 1 10e9 10e9
+  let ideal = onoise_spectrum
+  set ideal_value = $&ideal
+  noise v(n_$kind) vpoly lin 1 10e9 10e9
+  let kit = onoise_spectrum
+  let ratio = (kit/$ideal_value)^2
+  echo "noise_ratio_$kind = $&ratio"
+end
+.endc
+.end

@@ -1,0 +1,111 @@
+"""Gain per range, quiescent power and start-up time from the whole-circuit transient."""
+
+import argparse
+import math
+import os
+
+import numpy as np
+
+import rf
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vcc", type=float, required=True, help="VCC (V)")
+    parser.add_argument("--vddl", type=float, required=True, help="VDDL (V)")
+    parser.add_argument("--enable-time", type=float, required=True, help="EN rising edge (s)")
+    parser.add_argument("--quiet", type=float, nargs=2, required=True, metavar=("T0", "T1"),
+                        help="settled window with no tone, high range (s)")
+    parser.add_argument("--tone-hi", type=float, nargs=2, required=True, metavar=("T0", "T1"))
+    parser.add_argument("--tone-lo", type=float, nargs=2, required=True, metavar=("T0", "T1"))
+    parser.add_argument("--frequency", type=float, default=10e9)
+    return parser.parse_args(argv)
+
+
+def column(vectors, path, *names):
+    lowered = {name.lower(): values for name, values in vectors.items()}
+    for name in names:
+        if name in lowered:
+            values = lowered[name]
+            if np.iscomplexobj(values):
+                raise rf.MeasureError(f"{path}: {name} is complex, a transient was expected")
+            return values
+    raise rf.MeasureError(f"{path}: no column {' or '.join(names)}")
+
+
+def window_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise rf.MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    t = time[inside]
+    return float(np.trapezoid(values[inside], t) / (t[-1] - t[0]))
+
+
+def settling_time(time, current, final, enable, stop, tolerance=0.02):
+    """Time from enable until the current stays within tolerance of final, up to stop."""
+    after = (time >= enable) & (time <= stop)
+    t, i = time[after], current[after]
+    if len(t) < 2:
+        raise rf.MeasureError("no samples between the EN edge and the end of the quiet window")
+    outside = np.nonzero(np.abs(i - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise rf.MeasureError("the VCC current has not settled by the end of the quiet window")
+
+    # interpolate the last crossing into the band
+    edge = final + np.sign(i[last] - final) * tolerance * abs(final)
+    t0, t1, i0, i1 = t[last], t[last + 1], i[last], i[last + 1]
+    return float(t0 + (edge - i0) * (t1 - t0) / (i1 - i0) - enable)
+
+
+def gain_db(time, emf, out, frequency, window):
+    source = rf.tone_amplitude(time, emf, frequency, *window)
+    if source <= 0:
+        raise rf.MeasureError("no tone at the source")
+    # transducer gain between 50 ohm ends: the available voltage is half the EMF
+    return 20 * math.log10(2 * rf.tone_amplitude(time, out, frequency, *window) / source)
+
+
+def measure(folder, options):
+    path = os.path.join(folder, "func.txt")
+    time, vectors = rf.read_wrdata(path)
+    if np.any(np.diff(time) <= 0):
+        raise rf.MeasureError(f"{path}: time does not rise")
+    emf = column(vectors, path, "v(emf)", "emf")
+    out = column(vectors, path, "v(out)", "out")
+    i_vcc = column(vectors, path, "i(vcc)", "vcc#branch")
+    i_vddl = column(vectors, path, "i(vddl)", "vddl#branch")
+
+    quiet_start, quiet_stop = options.quiet
+    for name, (start, stop) in (("quiet", options.quiet), ("tone-hi", options.tone_hi), ("tone-lo", options.tone_lo)):
+        if not time[0] <= start < stop <= time[-1]:
+            raise rf.MeasureError(f"the {name} window {start:g} to {stop:g} s is not inside the run")
+    if not time[0] <= options.enable_time < quiet_start:
+        raise rf.MeasureError("the EN edge must come before the quiet window")
+
+    # ngspice gives a source's branch current as negative while it delivers
+    vcc_delivered = -i_vcc
+    vddl_delivered = -i_vddl
+    vcc_mean = window_mean(time, vcc_delivered, quiet_start, quiet_stop)
+    if vcc_mean <= 0:
+        raise rf.MeasureError(f"VCC delivers no current in the quiet window ({vcc_mean * 1e3:.4g} mA)")
+    vddl_mean = window_mean(time, vddl_delivered, quiet_start, quiet_stop)
+
+    return {
+        "gain_hi_db": gain_db(time, emf, out, options.frequency, options.tone_hi),
+        "gain_lo_db": gain_db(time, emf, out, options.frequency, options.tone_lo),
+        "power_hi_mw": (vcc_mean * options.vcc + vddl_mean * options.vddl) * 1e3,
+        "i_vcc_hi_ma": vcc_mean * 1e3,
+        "startup_ns": settling_time(time, vcc_delivered, vcc_mean, options.enable_time, quiet_stop) * 1e9,
+    }
+
+
+def main(argv=None):
+    options = parse(argv)
+    rf.main(lambda: measure(rf.run_folder(), options))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+"""S-parameter figures of both gain ranges, from sp_hi.txt and sp_lo.txt."""
+
+import os
+import sys
+
+import numpy as np
+
+import rf
+
+RANGES = ("hi", "lo")
+
+
+def in_band(freq, start, stop):
+    # ngspice rounds the end points of a decade sweep, so allow a few ppm
+    if freq[0] > start * (1 + 1e-6) or freq[-1] < stop * (1 - 1e-6):
+        raise rf.MeasureError(f"the sweep does not cover {start / 1e9:g} to {stop / 1e9:g} GHz")
+    return (freq >= start * (1 - 1e-6)) & (freq <= stop * (1 + 1e-6))
+
+
+def measure(folder):
+    networks = {name: rf.read_two_port(os.path.join(folder, f"sp_{name}.txt")) for name in RANGES}
+    figures = {}
+
+    for name, network in networks.items():
+        figures[f"s21_{name}_db"] = rf.s21_db(network, 10e9)
+
+    for name, network in networks.items():
+        edge, reached = rf.upper_edge(network, 2e9)
+        if not reached:
+            print(f"note: bw_{name}_ghz is the top of the sweep, the gain never fell 3 dB", file=sys.stderr)
+        figures[f"bw_{name}_ghz"] = edge / 1e9
+
+    for name, network in networks.items():
+        figures[f"s11_{name}_db"] = rf.worst_s11_db(network, 2e9, 35e9)
+
+    # stability over both ranges
+    k_lowest, mu_lowest = [], []
+    for network in networks.values():
+        band = in_band(network.f, 1e9, 100e9)
+        k, mu = rf.stability(network)
+        k_lowest.append(np.min(k[band]))
+        mu_lowest.append(np.min(mu[band]))
+    figures["k_min"] = float(min(k_lowest))
+    figures["mu_min"] = float(min(mu_lowest))
+
+    for name, network in networks.items():
+        figures[f"s21_{name}_2g_db"] = rf.s21_db(network, 2e9)
+        figures[f"s21_{name}_35g_db"] = rf.s21_db(network, 35e9)
+
+    # port 2 seen as port 1
+    for name, network in networks.items():
+        figures[f"s22_{name}_db"] = rf.worst_s11_db(network.flipped(), 2e9, 35e9)
+
+    return figures
+
+
+def main():
+    rf.main(lambda: measure(rf.run_folder()))
+
+
+if __name__ == "__main__":
+    main()

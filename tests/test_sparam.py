@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+import skrf
+
+import sparam
+from helpers import figures, replace_field, run_script, write_two_port, write_wrdata
+
+FREQ = np.arange(1e9, 100e9 + 1, 0.25e9)
+
+
+def butterworth(freq, gain_db, corner):
+    return 10 ** (gain_db / 20) / np.sqrt(1 + (freq / corner) ** 4) * np.exp(-2j * math.pi * freq * 20e-12)
+
+
+def edge(corner):
+    # |S21|^2 falls to half of its value at 2 GHz
+    return corner * (10 ** 0.3 * (1 + (2e9 / corner) ** 4) - 1) ** 0.25
+
+
+def rising(freq):
+    return np.where(freq <= 35e9, 0.1 + 0.2 * (freq / 35e9) ** 4, 0.9)
+
+
+def falling(freq):
+    return np.where(freq >= 2e9, 0.1 + 0.2 * (2e9 / freq) ** 4, 0.9)
+
+
+def reference_stability(freq, s11, s21, s12, s22):
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    two_port = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50)
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
+    return np.min(two_port.stability), np.min(mu)
+
+
+def write_pair(folder, hi=None, lo=None, freq=FREQ):
+    hi = dict(dict(s11=rising(freq), s21=butterworth(freq, 10, 40e9), s12=0.02, s22=0.5 * falling(freq)), **(hi or {}))
+    lo = dict(dict(s11=falling(freq), s21=butterworth(freq, 4, 45e9), s12=0.05, s22=0.5 * rising(freq)), **(lo or {}))
+    write_two_port(folder / "sp_hi.txt", freq, hi["s11"], hi["s21"], hi["s12"], hi["s22"])
+    write_two_port(folder / "sp_lo.txt", freq, lo["s11"], lo["s21"], lo["s12"], lo["s22"])
+    return hi, lo
+
+
+def test_known_two_ports(tmp_path):
+    write_pair(tmp_path)
+    result = sparam.measure(str(tmp_path))
+    assert list(result) == ["s21_hi_db", "s21_lo_db", "bw_hi_ghz", "bw_lo_ghz", "s11_hi_db", "s11_lo_db",
+                            "k_min", "mu_min", "s21_hi_2g_db", "s21_hi_35g_db", "s21_lo_2g_db",
+                            "s21_lo_35g_db", "s22_hi_db", "s22_lo_db"]
+    assert result["s21_hi_db"] == pytest.approx(10 - 10 * math.log10(1 + (10 / 40) ** 4), abs=1e-6)
+    assert result["s21_lo_db"] == pytest.approx(4 - 10 * math.log10(1 + (10 / 45) ** 4), abs=1e-6)
+    assert result["bw_hi_ghz"] == pytest.approx(edge(40e9) / 1e9, abs=0.05)
+    assert result["bw_lo_ghz"] == pytest.approx(edge(45e9) / 1e9, abs=0.05)
+    assert result["s21_hi_2g_db"] == pytest.approx(10 - 10 * math.log10(1 + (2 / 40) ** 4), abs=1e-6)
+    assert result["s21_lo_35g_db"] == pytest.approx(4 - 10 * math.log10(1 + (35 / 45) ** 4), abs=1e-6)
+
+
+def test_worst_match_at_either_end(tmp_path):
+    # hi is worst at 35 GHz, lo at 2 GHz, and both are worse still outside 2 to 35 GHz
+    write_pair(tmp_path)
+    result = sparam.measure(str(tmp_path))
+    assert result["s11_hi_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert result["s11_lo_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert result["s22_hi_db"] == pytest.approx(20 * math.log10(0.15), abs=1e-6)
+    assert result["s22_lo_db"] == pytest.approx(20 * math.log10(0.15), abs=1e-6)
+
+    # unequal ends: only the 2 GHz end of hi rises
+    hi_s11 = np.where(FREQ >= 2e9, 0.1 + 0.3 * (2e9 / FREQ) ** 4, 0.9)
+    write_pair(tmp_path, hi=dict(s11=hi_s11))
+    assert sparam.measure(str(tmp_path))["s11_hi_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+
+
+@pytest.mark.parametrize("low_range", ["hi", "lo"])
+def test_stability_takes_the_lower_range(tmp_path, low_range):
+    strong, weak = dict(s12=0.01), dict(s12=0.15)
+    hi, lo = write_pair(tmp_path, hi=weak if low_range == "hi" else strong, lo=weak if low_range == "lo" else strong)
+    worst = hi if low_range == "hi" else lo
+    other = lo if low_range == "hi" else hi
+    k_worst, mu_worst = reference_stability(FREQ, *(np.broadcast_to(np.asarray(worst[key], dtype=complex), FREQ.shape)
+                                                   for key in ("s11", "s21", "s12", "s22")))
+    k_other, _ = reference_stability(FREQ, *(np.broadcast_to(np.asarray(other[key], dtype=complex), FREQ.shape)
+                                             for key in ("s11", "s21", "s12", "s22")))
+    assert k_worst < k_other
+    result = sparam.measure(str(tmp_path))
+    assert result["k_min"] == pytest.approx(k_worst, rel=1e-6)
+    assert result["mu_min"] == pytest.approx(mu_worst, rel=1e-6)
+
+
+def test_stability_ignores_points_above_100_ghz(tmp_path):
+    freq = np.arange(1e9, 110e9 + 1, 0.25e9)
+    s12 = np.where(freq > 100e9, 0.9, 0.02)
+    write_pair(tmp_path, hi=dict(s12=s12), freq=freq)
+    result = sparam.measure(str(tmp_path))
+    assert result["k_min"] > 1
+
+
+def test_flat_gain_gives_the_top_of_the_sweep(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, lo=dict(s21=np.full(FREQ.shape, 1.5 + 0j)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sparam.main()
+    captured = capsys.readouterr()
+    assert figures(captured.out)["bw_lo_ghz"] == pytest.approx(100.0)
+    assert "bw_lo_ghz is the top of the sweep" in captured.err
+
+
+def test_short_sweep_fails(tmp_path):
+    write_pair(tmp_path, freq=np.arange(1e9, 50e9 + 1, 0.25e9))
+    with pytest.raises(sparam.rf.MeasureError, match="does not cover 1 to 100 GHz"):
+        sparam.measure(str(tmp_path))
+
+
+def fails(tmp_path, monkeypatch, capsys, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        sparam.main()
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert "measurement failed" in error and message in error
+
+
+def test_missing_file(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    (tmp_path / "sp_lo.txt").unlink()
+    fails(tmp_path, monkeypatch, capsys, "sp_lo.txt: no such data file")
+
+
+@pytest.mark.parametrize("text, message", [("1.0e9x", "not a number"), ("nan", "NaN")])
+def test_garbled_field(tmp_path, monkeypatch, capsys, text, message):
+    write_pair(tmp_path)
+    replace_field(tmp_path / "sp_hi.txt", 40, 3, text)
+    fails(tmp_path, monkeypatch, capsys, message)
+
+
+def test_wrong_columns(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    write_wrdata(tmp_path / "sp_hi.txt", "frequency", FREQ,
+                 [("s_1_1", rising(FREQ) + 0j), ("s_1_2", np.full(FREQ.shape, 0.02j)), ("s_2_2", rising(FREQ) + 0j)])
+    fails(tmp_path, monkeypatch, capsys, "missing s_2_1")
+
+
+def test_script_from_the_project_root(tmp_path):
+    write_pair(tmp_path)
+    done = run_script("sparam", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["s21_hi_db"] == pytest.approx(10 - 10 * math.log10(1 + (10 / 40) ** 4), abs=1e-5)
+
+    (tmp_path / "sp_hi.txt").unlink()
+    done = run_script("sparam", tmp_path)
+    assert done.returncode == 1 and "sp_hi.txt: no such data file" in done.stderr and done.stdout == ""

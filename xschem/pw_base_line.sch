@@ -1,0 +1,68 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 60 -900 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} 60 -870 0 0 {name=p2 lab=T1}
+C {devices/iopin.sym} 60 -840 0 0 {name=p3 lab=T2}
+C {devices/iopin.sym} 60 -810 0 0 {name=p4 lab=T3}
+C {devices/iopin.sym} 60 -780 0 0 {name=p5 lab=T4}
+C {devices/iopin.sym} 60 -750 0 0 {name=p6 lab=T5}
+C {devices/iopin.sym} 60 -720 0 0 {name=p7 lab=T6}
+C {devices/iopin.sym} 60 -690 0 0 {name=p8 lab=VBB}
+C {devices/iopin.sym} 60 -660 0 0 {name=p9 lab=GND}
+C {pw_line_ind.sym} 200 -500 0 0 {name=L1 spiceprefix=X l=115p}
+C {devices/lab_pin.sym} 160 -500 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 240 -500 0 1 {name=l2 sig_type=std_logic lab=T1}
+C {pw_line_ind.sym} 360 -500 0 0 {name=L2 spiceprefix=X l=230p}
+C {devices/lab_pin.sym} 320 -500 0 0 {name=l3 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 400 -500 0 1 {name=l4 sig_type=std_logic lab=T2}
+C {pw_line_ind.sym} 520 -500 0 0 {name=L3 spiceprefix=X l=230p}
+C {devices/lab_pin.sym} 480 -500 0 0 {name=l5 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 560 -500 0 1 {name=l6 sig_type=std_logic lab=T3}
+C {pw_line_ind.sym} 680 -500 0 0 {name=L4 spiceprefix=X l=230p}
+C {devices/lab_pin.sym} 640 -500 0 0 {name=l7 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l8 sig_type=std_logic lab=T4}
+C {pw_line_ind.sym} 840 -500 0 0 {name=L5 spiceprefix=X l=230p}
+C {devices/lab_pin.sym} 800 -500 0 0 {name=l9 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 880 -500 0 1 {name=l10 sig_type=std_logic lab=T5}
+C {pw_line_ind.sym} 1000 -500 0 0 {name=L6 spiceprefix=X l=230p}
+C {devices/lab_pin.sym} 960 -500 0 0 {name=l11 sig_type=std_logic lab=T5}
+C {devices/lab_pin.sym} 1040 -500 0 1 {name=l12 sig_type=std_logic lab=T6}
+C {pw_line_ind.sym} 1160 -500 0 0 {name=L7 spiceprefix=X l=115p}
+C {devices/lab_pin.sym} 1120 -500 0 0 {name=l13 sig_type=std_logic lab=T6}
+C {devices/lab_pin.sym} 1200 -500 0 1 {name=l14 sig_type=std_logic lab=END}
+C {sg13g2_pr/cap_cmim.sym} 280 -380 0 0 {name=CP1 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -410 0 0 {name=l15 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 280 -350 0 0 {name=l16 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 440 -380 0 0 {name=CP2 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -410 0 0 {name=l17 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 440 -350 0 0 {name=l18 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CP3 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -410 0 0 {name=l19 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} 600 -350 0 0 {name=l20 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 760 -380 0 0 {name=CP4 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -410 0 0 {name=l21 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 760 -350 0 0 {name=l22 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=CP5 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -410 0 0 {name=l23 sig_type=std_logic lab=T5}
+C {devices/lab_pin.sym} 920 -350 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -410 0 0 {name=l25 sig_type=std_logic lab=T6}
+C {devices/lab_pin.sym} 1080 -350 0 0 {name=l26 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rsil.sym} 1400 -300 0 0 {name=RT1 w=12e-6 l=30.3e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -330 0 0 {name=l27 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 1400 -270 0 0 {name=l28 sig_type=std_logic lab=TMID}
+C {sg13g2_pr/rppd.sym} 1400 -180 0 0 {name=RT2 w=18e-6 l=1.64e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -210 0 0 {name=l29 sig_type=std_logic lab=TMID}
+C {devices/lab_pin.sym} 1400 -150 0 0 {name=l30 sig_type=std_logic lab=VBB}
+C {sg13g2_pr/cap_cmim.sym} 1560 -180 0 0 {name=CBY model=cap_cmim w=65e-6 l=65e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -210 0 0 {name=l31 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1560 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
+T {half sections at both ends} 200 -570 0 0 0.2 0.2 {}
+T {pads bring each tap to 90 fF with the cell and its feed} 200 -300 0 0 0.2 0.2 {}
+T {about 46 ohm, rsil 40% and rppd 60% to flatten the corners} 1440 -350 0 0 0.2 0.2 {}
+T {same sizes as the collector termination so both track} 1440 -330 0 0 0.2 0.2 {}
+T {bias enters through the termination} 1600 -200 0 0 0.2 0.2 {}
