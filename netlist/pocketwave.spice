@@ -8,9 +8,10 @@ xbufrng RANGE RNG VDDL GND pw_pinbuf
 xshift ENL ENH VDDL VCC GND pw_lshift
 
 * bias and collector supply
-* the line's DC level is sensed at C1, through the blocks' own series rhigh
-xbias IREF ENH RNG RNGS VBB VCAS C1 VCC GND pw_bias
-xsup VCC ENH VCS C1 GND pw_csup
+* The line's DC level is sensed at C1, through the blocks' own series rhigh.
+* The replica's base is fed from VBB at the termination, a Kelvin tap of its own.
+xbias IREF ENH RNG RNGS VBB VBB VCAS C1 ISUP VCC GND pw_bias
+xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * lines and array
 xbase RFIN B1 B2 B3 B4 B5 B6 VBB GND pw_base_line
