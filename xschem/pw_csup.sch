@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 660 -170 0 1 {name=lMP1d sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=lMP1g sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 660 -230 0 1 {name=lMP1s sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=lMP1b sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 -200 0 0 {name=MPU l=1u w=4u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -200 0 0 {name=MPU l=1u w=4u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 880 -170 0 1 {name=lMPUd sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 840 -200 0 0 {name=lMPUg sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 880 -230 0 1 {name=lMPUs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 880 -200 0 1 {name=lMPUb sig_type=std_logic lab=VCC}
-T {gate pull-up, 4 x} 900 -155 0 0 0.2 0.2 {}
+T {gate pull-up, 8 x} 900 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -200 0 0 {name=MP2 l=1u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=lMP2d sig_type=std_logic lab=N2}
@@ -118,14 +118,19 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lMN3d sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lMN3g sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lMN3s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lMN3b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=lMPDd sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 400 0 0 0 {name=lMPDg sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 440 30 0 1 {name=lMPDs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 440 0 0 1 {name=lMPDb sig_type=std_logic lab=GND}
-T {gate pull-down, 4 x} 460 45 0 0 0.2 0.2 {}
+T {gate pull-down, 8 x} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CM model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -30 0 0 {name=lCMa sig_type=std_logic lab=VCS}
+C {devices/lab_pin.sym} 640 30 0 0 {name=lCMb sig_type=std_logic lab=GATE}
+T {7.3 pF Miller, also pulls GATE up at once when VCS jumps} 680 45 0 0 0.2 0.2 {}
 T {pass device fully on until the line reaches its ceiling, then the amplifier regulates C1} 200 200 0 0 0.2 0.2 {}
 T {the ceiling is ISUP in rppd, so it tracks the resistor corner} 200 230 0 0 0.2 0.2 {}
 T {no ISUP leaves the amplifier unbiased and RWK pulls GATE to VCC} 200 260 0 0 0.2 0.2 {}
 T {MOS junction areas as the kit computes them from w and ng} 200 290 0 0 0.2 0.2 {}
+T {('cmim', 'CM', 'VCS', 'GATE', 70, 70, 1, '7.3 pF Miller, also pulls GATE up at once when VCS jumps')} 200 320 0 0 0.2 0.2 {}
