@@ -133,4 +133,3 @@ T {pass device fully on until the line reaches its ceiling, then the amplifier r
 T {the ceiling is ISUP in rppd, so it tracks the resistor corner} 200 230 0 0 0.2 0.2 {}
 T {no ISUP leaves the amplifier unbiased and RWK pulls GATE to VCC} 200 260 0 0 0.2 0.2 {}
 T {MOS junction areas as the kit computes them from w and ng} 200 290 0 0 0.2 0.2 {}
-T {('cmim', 'CM', 'VCS', 'GATE', 70, 70, 1, '7.3 pF Miller, also pulls GATE up at once when VCS jumps')} 200 320 0 0 0.2 0.2 {}
