@@ -1,7 +1,7 @@
 pocketwave base line Bragg frequency and image impedance, both ranges
 
 * base line with the array on its taps
-.include ../netlist/pw_array.spice
+.include netlist/pw_array.spice
 xline in t1 t2 t3 t4 t5 t6 vbb 0 pw_base_line
 xarray t1 t2 t3 t4 t5 t6 c1 c2 c3 c4 c5 c6 vcas rng 0 pw_array
 

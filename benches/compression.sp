@@ -1,5 +1,8 @@
 pocketwave compression at 10 GHz, stepped single tone
 
+.include netlist/pw_array.spice
+.include netlist/pocketwave.spice
+
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
 * stepped tone: ten levels, 1.5 ns each, from 1 ns
@@ -31,22 +34,29 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=8
 
+* Each sweep must start enabled. Its current goes into a set variable, because
+* the next analysis makes a new plot.
 tran 2p 16n 0 2p
 wrdata comp_hi.txt v(emf) v(out)
-let i_hi = -i(vcc)[0]
+meas tran icc_hi avg i(vcc) from=0.5n to=0.95n
+let icc = -icc_hi*1000
+set i_hi_ma = "$&icc"
 
 alter vrange dc = 0
 alter vselect dc = 0
 tran 2p 16n 0 2p
 wrdata comp_lo.txt v(emf) v(out)
-let i_lo = -i(vcc)[0]
+meas tran icc_lo avg i(vcc) from=0.5n to=0.95n
+let icc = -icc_lo*1000
+set i_lo_ma = "$&icc"
 
-* both sweeps must start enabled
-if i_hi < 15m
+echo "i_vcc_hi_ma = $i_hi_ma"
+echo "i_vcc_lo_ma = $i_lo_ma"
+if $i_hi_ma < 15
   echo "amplifier not enabled, high range"
   quit 1
 end
-if i_lo < 15m
+if $i_lo_ma < 15
   echo "amplifier not enabled, low range"
   quit 1
 end

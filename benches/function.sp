@@ -1,5 +1,8 @@
 pocketwave function from power-up, both ranges
 
+.include netlist/pw_array.spice
+.include netlist/pocketwave.spice
+
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
 * power-up, EN at 20 ns, RANGE falls at 185 ns

@@ -1,5 +1,8 @@
 pocketwave headroom, every state at the corner's supply
 
+.include netlist/pw_array.spice
+.include netlist/pocketwave.spice
+
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
 * power-up with VCC first, later power-down and power-up with VDDL first
@@ -23,32 +26,57 @@ rsource emf src 50
 cblock src rfin 100p
 rload out 0 50
 
+* ground reference for HBTs whose emitter sits on GND
+vground ground 0 dc 0
+
 .options method=gear reltol=1e-4
-.save i(vcc) v(out)
-.save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6)
-.save v(xdut.xarray.x1.mid) v(xdut.xarray.x2.mid) v(xdut.xarray.x3.mid)
-.save v(xdut.xarray.x4.mid) v(xdut.xarray.x5.mid) v(xdut.xarray.x6.mid)
-.save v(xdut.xarray.x1.emit) v(xdut.xarray.x2.emit) v(xdut.xarray.x3.emit)
-.save v(xdut.xarray.x4.emit) v(xdut.xarray.x5.emit) v(xdut.xarray.x6.emit)
+.save i(vcc) v(out) v(ground)
 
 .control
 set num_threads=1
 
+* Every HBT of the circuit as its collector net and emitter net, one HBT a line.
+* An HBT whose emitter is on GND names the bench's net ground.
+set hbts = ( )
+foreach k 1 2 3 4 5 6
+  set hbts = ( $hbts xdut.c{$k} xdut.xarray.x{$k}.mid )
+  set hbts = ( $hbts xdut.xarray.x{$k}.mid xdut.xarray.x{$k}.emit )
+end
+set cell_hbts = $#hbts
+
+* bias generator, from its schematic, each HBT as
+* set hbts = ( $hbts xdut.xbias.COLLECTOR xdut.xbias.EMITTER )
+* The run fails until at least one is listed.
+
+if $#hbts <= $cell_hbts
+  echo "no HBT of the bias generator is listed"
+  quit 1
+end
+
+let n = 1
+while n <= $#hbts
+  let m = n + 1
+  save v($hbts[$&n]) v($hbts[$&m])
+  let n = n + 2
+end
+
 tran 10p 970n 0 50p
 
-* every cell HBT
+* largest Vce, the cells alone and every HBT
+let vce_cells = 0
 let vce_max = 0
-foreach k 1 2 3 4 5 6
-  let upper = vecmax(v(xdut.c$k) - v(xdut.xarray.x$k.mid))
-  let lower = vecmax(v(xdut.xarray.x$k.mid) - v(xdut.xarray.x$k.emit))
-  if upper > vce_max
-    let vce_max = upper
+let n = 1
+while n <= $#hbts
+  let m = n + 1
+  let vce = vecmax(v($hbts[$&n]) - v($hbts[$&m]))
+  if vce > vce_max
+    let vce_max = vce
   end
-  if lower > vce_max
-    let vce_max = lower
+  if n <= $cell_hbts
+    let vce_cells = vce_max
   end
+  let n = n + 2
 end
-let vce_cells = vce_max
 
 * supply current in each state: the Vce figure counts only if every enabled state really ran
 * windows: VDDL down, disabled, high range, low range, disabled again, IREF open, VDDL first

@@ -1,5 +1,8 @@
 pocketwave noise figure, high range
 
+.include netlist/pw_array.spice
+.include netlist/pocketwave.spice
+
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
 vsrc emf 0 dc 0 ac 1
@@ -42,21 +45,30 @@ if icc < 15m
   quit 1
 end
 
+* noise leaves its totals plot current, and the spectra are one plot back
 noise v(out) vsrc dec 20 1e9 100e9
+setplot previous
 wrdata noise.txt inoise_spectrum
 
 * kit resistors must be noisy: compare each with an ideal resistor of the same value
+* A one-point noise sweep makes no totals plot, so these sweep two points and read the first.
 foreach kind rppd rsil rhigh
   op
   let rkit = (v(polyin) - v(n_$kind))/(v(n_$kind)/1000)
   alter rideal = $&rkit
-  noise v(idealout) videal lin 1 10e9 10e9
-  let ideal = onoise_spectrum
+  noise v(idealout) videal lin 2 10e9 11e9
+  setplot previous
+  let ideal = onoise_spectrum[0]
   set ideal_value = $&ideal
-  noise v(n_$kind) vpoly lin 1 10e9 10e9
-  let kit = onoise_spectrum
+  noise v(n_$kind) vpoly lin 2 10e9 11e9
+  setplot previous
+  let kit = onoise_spectrum[0]
   let ratio = (kit/$ideal_value)^2
   echo "noise_ratio_$kind = $&ratio"
+  if abs(ratio - 1) > 0.2
+    echo "$kind is not thermally noisy in .noise, so the noise figure can't be trusted"
+    quit 1
+  end
 end
 .endc
 .end

@@ -1,5 +1,8 @@
 pocketwave S-parameters, both ranges
 
+.include netlist/pw_array.spice
+.include netlist/pocketwave.spice
+
 xdut rfin rfout en range iref vcc vddl 0 pocketwave
 
 * ports, with the 100 pF DC block at RFIN
@@ -23,35 +26,31 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=8
 
-let vhigh = @vrange[dc]
-let failed = 0
-
+* Values go into set variables, because each analysis makes a new plot.
 * high range
+op
+let icc = -i(vcc)*1000
+set i_hi_ma = "$&icc"
 sp dec 40 1e9 100e9
 wrdata sp_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
-op
-let i_hi = -i(vcc)
 
 * low range
 alter vrange dc = 0
+op
+let icc = -i(vcc)*1000
+set i_lo_ma = "$&icc"
 sp dec 40 1e9 100e9
 wrdata sp_lo.txt s_1_1 s_2_1 s_1_2 s_2_2
-op
-let i_lo = -i(vcc)
 
 * both ranges must run enabled, so a stuck shifter can't pass
-let i_hi_ma = i_hi*1000
-let i_lo_ma = i_lo*1000
-echo "i_vcc_hi_ma = $&i_hi_ma"
-echo "i_vcc_lo_ma = $&i_lo_ma"
-if i_hi < 15m
-  let failed = 1
+echo "i_vcc_hi_ma = $i_hi_ma"
+echo "i_vcc_lo_ma = $i_lo_ma"
+if $i_hi_ma < 15
+  echo "amplifier not enabled in the operating point, high range"
+  quit 1
 end
-if i_lo < 15m
-  let failed = 1
-end
-if failed > 0
-  echo "amplifier not enabled in the operating point"
+if $i_lo_ma < 15
+  echo "amplifier not enabled in the operating point, low range"
   quit 1
 end
 .endc

@@ -1,0 +1,109 @@
+pocketwave bias loops, loop gain and phase margin in both ranges
+
+.include netlist/pw_array.spice
+
+* The blocks of netlist/pocketwave.spice, repeated here because pocketwave ties VBBSENSE to VBB
+* and the supply's sense pin to C1 inside, and each loop must be broken between those nets.
+xbufen en enl vddl 0 pw_pinbuf
+xbufrng range rng vddl 0 pw_pinbuf
+xshift enl enh vddl vcc 0 pw_lshift
+xbias iref enh rng rngs vbb vbbsense vcas c1 isup vcc 0 pw_bias
+xsup vcc enh isup vcs c1sense 0 pw_csup
+xbase rfin b1 b2 b3 b4 b5 b6 vbb 0 pw_base_line
+xarray b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 vcas rngs 0 pw_array
+xcoll rfout c1 c2 c3 c4 c5 c6 vcs 0 pw_coll_line
+cwvcas vcas 0 20f
+cwrngs rngs 0 30f
+cwvbb vbb 0 20f
+cwvcs vcs 0 30f
+cwenh enh 0 10f
+cwin rfin 0 15f
+cwout rfout 0 15f
+
+* loop breaks: the inductor closes each loop at DC, the capacitor injects the AC
+lreplica vbb vbbsense 1e6
+creplica injreplica vbbsense 1
+vreplica injreplica 0 dc 0 ac 0
+lsupply c1 c1sense 1e6
+csupply injsupply c1sense 1
+vsupply injsupply 0 dc 0 ac 0
+
+* ports, supplies, reference and pins
+rsource src 0 50
+cblock src rfin 100p
+rload rfout 0 50
+vcc vcc 0 dc {vdd}
+vddl vddl 0 dc {vddl}
+iref 0 iref dc 100u
+rref iref 0 1meg
+ven endrive 0 dc {vddl}
+ren endrive en 200
+vrange rangedrive 0 dc {vddl}
+rrange rangedrive range 200
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+
+let vhigh = @vrange[dc]
+
+* The replica loop runs at the corner's VCC, the supply loop at 3.6 V where it regulates.
+* The replica cases come first, so VCC is altered only once.
+* The loop not being measured is closed by a short inductor and a negligible capacitor.
+* Every case starts from no plot at all, so a failed analysis can't leave old vectors to read.
+set loopof = ( replica replica supply supply )
+set rangeof = ( hi lo hi lo )
+foreach case 1 2 3 4
+  destroy all
+  set loop = $loopof[$case]
+  set range = $rangeof[$case]
+  let case = $case
+  if case = 1 or case = 3
+    alter vrange dc = $&vhigh
+  else
+    alter vrange dc = 0
+  end
+  if case <= 2
+    alter lreplica = 1e6
+    alter creplica = 1
+    alter lsupply = 1e-15
+    alter csupply = 1e-21
+    alter @vreplica[acmag] = 1
+    alter @vsupply[acmag] = 0
+  else
+    alter vcc dc = 3.6
+    alter lreplica = 1e-15
+    alter creplica = 1e-21
+    alter lsupply = 1e6
+    alter csupply = 1
+    alter @vreplica[acmag] = 0
+    alter @vsupply[acmag] = 1
+  end
+
+  * the loop counts only if the amplifier is enabled
+  op
+  let icc = -i(vcc)*1000
+  let enabled = v(enh)/v(vcc)
+  echo "i_vcc_{$loop}_{$range}_ma = $&icc"
+  if icc < 15
+    echo "amplifier not enabled, $loop loop, $range range"
+    quit 1
+  end
+  if enabled < 0.8
+    echo "ENH is not high, $loop loop, $range range"
+    quit 1
+  end
+
+  * loop gain, positive at DC for negative feedback
+  ac dec 20 10 100e9
+  if case <= 2
+    let gain = -v(vbb)/v(vbbsense)
+  else
+    let gain = -v(c1)/v(c1sense)
+  end
+  wrdata loop_{$loop}_{$range}.txt gain
+end
+.endc
+.end
