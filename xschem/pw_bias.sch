@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 2140 -730 0 1 {name=l141 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 2100 -700 0 0 {name=l142 sig_type=std_logic lab=PO}
 C {devices/lab_pin.sym} 2140 -670 0 1 {name=l143 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 2140 -700 0 1 {name=l144 sig_type=std_logic lab=VCC}
-T {200 uA each way, slews VCAS behind the line} 2160 -770 0 0 0.2 0.2 {}
+T {eight units each way, slews VCAS behind the line} 2160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -500 0 0 {name=MNO l=4u w=40u ng=1 m=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2140 -530 0 1 {name=l145 sig_type=std_logic lab=VCAS}
