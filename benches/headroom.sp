@@ -44,9 +44,10 @@ foreach k 1 2 3 4 5 6
 end
 set cell_hbts = $#hbts
 
-* bias generator, from its schematic, each HBT as
-* set hbts = ( $hbts xdut.xbias.COLLECTOR xdut.xbias.EMITTER )
-* The run fails until at least one is listed.
+* bias generator: replica, its cascode and the VCAS level diode
+set hbts = ( $hbts xdut.xbias.rc2 xdut.xbias.repm )
+set hbts = ( $hbts xdut.xbias.repm xdut.xbias.repe )
+set hbts = ( $hbts xdut.vcas xdut.xbias.fb )
 
 if $#hbts <= $cell_hbts
   echo "no HBT of the bias generator is listed"
