@@ -32,7 +32,7 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=8
 
-tran 5p 1300n 0 50p
+tran 5p 1300n 0 200p
 wrdata func.txt v(emf) v(out) i(vcc) i(vddl)
 .endc
 .end

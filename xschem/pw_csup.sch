@@ -64,10 +64,10 @@ C {devices/lab_pin.sym} 620 -400 0 0 {name=lMROg sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 660 -430 0 1 {name=lMROs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 660 -400 0 1 {name=lMROb sig_type=std_logic lab=VCC}
 T {50 uA into RREF} 680 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 -400 0 0 {name=RREF w=1e-6 l=112e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 -400 0 0 {name=RREF w=1e-6 l=102e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 860 -430 0 0 {name=lRREFa sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 860 -370 0 0 {name=lRREFb sig_type=std_logic lab=GND}
-T {ceiling 1.5 x REF, near 2.2 V} 900 -355 0 0 0.2 0.2 {}
+T {ceiling 1.5 x REF, 2.05 V at tt and 2.25 V at wcs} 900 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 -400 0 0 {name=RS1 w=0.5e-6 l=5.5e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 -430 0 0 {name=lRS1a sig_type=std_logic lab=C1}
 C {devices/lab_pin.sym} 1080 -370 0 0 {name=lRS1b sig_type=std_logic lab=SENSE}
@@ -133,3 +133,22 @@ T {pass device fully on until the line reaches its ceiling, then the amplifier r
 T {the ceiling is ISUP in rppd, so it tracks the resistor corner} 200 230 0 0 0.2 0.2 {}
 T {no ISUP leaves the amplifier unbiased and RWK pulls GATE to VCC} 200 260 0 0 0.2 0.2 {}
 T {MOS junction areas as the kit computes them from w and ng} 200 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -700 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2120 -730 0 1 {name=lMIPs sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 2080 -700 0 0 {name=lMIPg sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 2120 -670 0 1 {name=lMIPd sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=lMIPb sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -580 0 0 {name=MIN l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2120 -610 0 1 {name=lMINd sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2080 -580 0 0 {name=lMINg sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 2120 -550 0 1 {name=lMINs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2120 -580 0 1 {name=lMINb sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -580 0 0 {name=MCB l=0.45u w=20u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2320 -610 0 1 {name=lMCBd sig_type=std_logic lab=VCS}
+C {devices/lab_pin.sym} 2280 -580 0 0 {name=lMCBg sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2320 -550 0 1 {name=lMCBs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2320 -580 0 1 {name=lMCBb sig_type=std_logic lab=GND}
+T {VCS crowbar while ENH is low. A fast VCC ramp drags GATE through the Miller cap and turns the pass device on, so the crowbar takes that current and holds the line near ground} 2080 -500 0 0 0.2 0.2 {}
