@@ -54,6 +54,9 @@ def crossing(freq, gain):
     f0, f1 = math.log(freq[index]), math.log(freq[index + 1])
     unity = math.exp(f0 + share * (f1 - f0))
     margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+
+    # A steep notch below the crossing can make unwrap land a whole turn off, so fold into (-180, 180].
+    margin = -((-margin + 180) % 360 - 180)
     return unity, float(margin)
 
 

@@ -80,6 +80,22 @@ def test_margin_past_180_degrees_of_phase(tmp_path):
     assert result["pm_supply_lo_deg"] == pytest.approx(expected, abs=3)
 
 
+def test_margin_after_a_turn_of_unwrapped_phase(tmp_path):
+    # two points of a sharp notch below the crossing turn the unwrapped phase by 360 degrees
+    gain, first, second = CASES["replica_hi"]
+    loop = two_pole(gain, first, second)
+    notch = np.nonzero(FREQ > 1e5)[0][:2]
+    loop[notch[0]] *= np.exp(2j * math.pi / 3)
+    loop[notch[1]] *= np.exp(4j * math.pi / 3)
+    unwrapped = np.degrees(np.unwrap(np.angle(loop)))
+    assert unwrapped[-1] - np.degrees(np.angle(loop[-1])) > 300
+    write_loops(tmp_path, {"replica_hi": loop})
+    unity, margin = reference(gain, first, second)
+    result = bias.measure(str(tmp_path))
+    assert result["pm_replica_hi_deg"] == pytest.approx(margin, abs=1)
+    assert result["ugf_replica_hi_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+
+
 def fails(tmp_path, monkeypatch, capsys, message):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
