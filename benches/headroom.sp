@@ -82,7 +82,8 @@ end
 
 * supply current in each state: the Vce figure counts only if every enabled state really ran
 * windows: VDDL down, disabled, high range, low range, disabled again, IREF open, VDDL first
-compose starts values 20e-9 70e-9 600e-9 1150e-9 1400e-9 1700e-9 2350e-9
+* The VDDL-down window opens 25 ns after VCC is up, once the VCS crowbar has discharged what the ramp put there.
+compose starts values 35e-9 70e-9 600e-9 1150e-9 1400e-9 1700e-9 2350e-9
 compose stops values 50e-9 100e-9 620e-9 1170e-9 1440e-9 1750e-9 2400e-9
 compose enabled values 0 0 1 1 0 0 1
 let icc = -i(vcc)
