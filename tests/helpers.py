@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -61,3 +62,13 @@ def figures(stdout):
         name, _, value = line.partition(" = ")
         values[name.strip()] = float(value)
     return values
+
+
+def fails_with(main, folder, monkeypatch, capsys, message):
+    """Run a script's main on folder and expect exit 1 with message on standard error."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(SystemExit) as stop:
+        main()
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert "measurement failed" in error and message in error

@@ -5,7 +5,7 @@ import pytest
 
 import bias
 import rf
-from helpers import figures, replace_field, run_script, write_wrdata
+from helpers import fails_with, figures, replace_field, run_script, write_wrdata
 
 FREQ = 10 ** np.arange(1, 11.0001, 0.05)
 
@@ -97,12 +97,7 @@ def test_margin_after_a_turn_of_unwrapped_phase(tmp_path):
 
 
 def fails(tmp_path, monkeypatch, capsys, message):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        bias.main()
-    assert stop.value.code == 1
-    error = capsys.readouterr().err
-    assert "measurement failed" in error and message in error
+    fails_with(bias.main, tmp_path, monkeypatch, capsys, message)
 
 
 def test_positive_feedback(tmp_path, monkeypatch, capsys):

@@ -5,7 +5,7 @@ import pytest
 
 import compression
 import rf
-from helpers import figures, replace_field, run_script, write_wrdata
+from helpers import fails_with, figures, replace_field, run_script, write_wrdata
 
 FREQUENCY = 10e9
 START, WINDOW, SETTLE, STEP = 1e-9, 2e-9, 0.5e-9, 4e-12
@@ -105,12 +105,7 @@ def test_no_compression_with_bound(tmp_path, monkeypatch, capsys):
 
 
 def fails(tmp_path, monkeypatch, capsys, message, extra=()):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        compression.main(ARGUMENTS + list(extra))
-    assert stop.value.code == 1
-    error = capsys.readouterr().err
-    assert "measurement failed" in error and message in error
+    fails_with(lambda: compression.main(ARGUMENTS + list(extra)), tmp_path, monkeypatch, capsys, message)
 
 
 def test_missing_file(tmp_path, monkeypatch, capsys):

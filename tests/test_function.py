@@ -5,7 +5,7 @@ import pytest
 
 import function
 import rf
-from helpers import figures, replace_field, run_script, write_wrdata
+from helpers import fails_with, figures, replace_field, run_script, write_wrdata
 
 FREQUENCY = 10e9
 EMF = 0.06325
@@ -85,12 +85,7 @@ def test_startup_from_above(tmp_path):
 
 
 def fails(tmp_path, monkeypatch, capsys, message, extra=()):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        function.main(ARGUMENTS + list(extra))
-    assert stop.value.code == 1
-    error = capsys.readouterr().err
-    assert "measurement failed" in error and message in error
+    fails_with(lambda: function.main(ARGUMENTS + list(extra)), tmp_path, monkeypatch, capsys, message)
 
 
 def test_not_settled(tmp_path, monkeypatch, capsys):

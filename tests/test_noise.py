@@ -5,7 +5,7 @@ import pytest
 
 import noise
 import rf
-from helpers import figures, replace_field, run_script, write_wrdata
+from helpers import fails_with, figures, replace_field, run_script, write_wrdata
 
 BOLTZMANN = 1.380649e-23
 FREQ = np.array([1e9, 2e9, 5e9, 10e9, 20e9, 35e9, 50e9, 100e9])
@@ -52,16 +52,11 @@ def test_between_sweep_points(tmp_path, monkeypatch):
 
 
 def fails(tmp_path, monkeypatch, capsys, message, temperature="27"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     if temperature is None:
         monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_TEMP", temperature)
-    with pytest.raises(SystemExit) as stop:
-        noise.main()
-    assert stop.value.code == 1
-    error = capsys.readouterr().err
-    assert "measurement failed" in error and message in error
+    fails_with(noise.main, tmp_path, monkeypatch, capsys, message)
 
 
 def test_missing_temperature(tmp_path, monkeypatch, capsys):

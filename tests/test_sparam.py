@@ -5,7 +5,7 @@ import pytest
 import skrf
 
 import sparam
-from helpers import figures, replace_field, run_script, write_two_port, write_wrdata
+from helpers import fails_with, figures, replace_field, run_script, write_two_port, write_wrdata
 
 FREQ = np.arange(1e9, 100e9 + 1, 0.25e9)
 
@@ -113,12 +113,7 @@ def test_short_sweep_fails(tmp_path):
 
 
 def fails(tmp_path, monkeypatch, capsys, message):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        sparam.main()
-    assert stop.value.code == 1
-    error = capsys.readouterr().err
-    assert "measurement failed" in error and message in error
+    fails_with(sparam.main, tmp_path, monkeypatch, capsys, message)
 
 
 def test_missing_file(tmp_path, monkeypatch, capsys):
