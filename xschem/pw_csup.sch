@@ -17,13 +17,13 @@ C {devices/lab_pin.sym} 180 -600 0 0 {name=lMPg sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=lMPs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=lMPb sig_type=std_logic lab=VCC}
 T {5 mm, under 30 mV at 18 mA, ss 85 C, VCC 3.0 V} 240 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -600 0 0 {name=MEN l=0.45u w=10u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -600 0 0 {name=MEN l=0.45u w=200u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 440 -570 0 1 {name=lMENd sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 400 -600 0 0 {name=lMENg sig_type=std_logic lab=ENH}
 C {devices/lab_pin.sym} 440 -630 0 1 {name=lMENs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 440 -600 0 1 {name=lMENb sig_type=std_logic lab=VCC}
-T {ENH low turns the pass device off} 460 -555 0 0 0.2 0.2 {}
+T {ENH low turns the pass device off. 200u, so GATE follows a 10 ns VCC ramp against CM and VCS stays low} 460 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 640 -600 0 0 {name=RWK w=0.5e-6 l=184e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 -630 0 0 {name=lRWKa sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 640 -570 0 0 {name=lRWKb sig_type=std_logic lab=GATE}
