@@ -350,3 +350,27 @@ C {sg13g2_pr/cap_cmim.sym} 2640 -700 0 0 {name=CRS model=cap_cmim w=26e-6 l=26e-
 C {devices/lab_pin.sym} 2640 -730 0 0 {name=l199 sig_type=std_logic lab=RNGS}
 C {devices/lab_pin.sym} 2640 -670 0 0 {name=l200 sig_type=std_logic lab=GND}
 T {1 pF} 2680 -770 0 0 0.2 0.2 {}
+T {line good} 2900 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2940 -900 0 0 {name=RLG w=0.5e-6 l=68e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2940 -930 0 0 {name=lRLGa sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 2940 -870 0 0 {name=lRLGb sig_type=std_logic lab=LGS}
+T {100k, keeps RF out} 2980 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -700 0 0 {name=MLG l=1u w=10u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2960 -730 0 1 {name=lMLGd sig_type=std_logic lab=LGB}
+C {devices/lab_pin.sym} 2920 -700 0 0 {name=lMLGg sig_type=std_logic lab=LGS}
+C {devices/lab_pin.sym} 2960 -670 0 1 {name=lMLGs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2960 -700 0 1 {name=lMLGb sig_type=std_logic lab=GND}
+T {trips near a Vt on C1} 2980 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2940 -500 0 0 {name=RLP w=0.5e-6 l=136e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2940 -530 0 0 {name=lRLPa sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 2940 -470 0 0 {name=lRLPb sig_type=std_logic lab=LGB}
+T {200k pull-up, only while enabled} 2980 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -300 0 0 {name=MLR l=0.5u w=10u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2960 -330 0 1 {name=lMLRd sig_type=std_logic lab=REPC}
+C {devices/lab_pin.sym} 2920 -300 0 0 {name=lMLRg sig_type=std_logic lab=LGB}
+C {devices/lab_pin.sym} 2960 -270 0 1 {name=lMLRs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2960 -300 0 1 {name=lMLRb sig_type=std_logic lab=GND}
+T {holds the replica loop, and so VBB, low until the collector line is up} 2980 -370 0 0 0.2 0.2 {}
+T {with IREF open the line never comes up, so the cells stay off} 2980 -345 0 0 0.2 0.2 {}
