@@ -6,22 +6,22 @@ pocketwave headroom, every state at the corner's supply
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
 * power-up with VCC first, later power-down and power-up with VDDL first
-* Windows leave the bias 500 ns to start and the range 500 ns to settle.
-vcc vcc 0 pwl(0 0 10n {vdd} 1750n {vdd} 1760n 0 1850n 0 1860n {vdd})
-vddl vddl 0 pwl(0 0 50n 0 60n {vddl} 1750n {vddl} 1760n 0 1800n 0 1810n {vddl})
+* Windows leave the cells 800 ns to start after EN and the range 500 ns to settle.
+vcc vcc 0 pwl(0 0 10n {vdd} 2050n {vdd} 2060n 0 2150n 0 2160n {vdd})
+vddl vddl 0 pwl(0 0 50n 0 60n {vddl} 2050n {vddl} 2060n 0 2100n 0 2110n {vddl})
 
-* IREF open from 1450 ns to 1760 ns, with EN raised while it is open
-iref 0 iref pwl(0 100u 1450n 100u 1450.1n 0 1760n 0 1760.1n 100u)
+* IREF open from 1750 ns to 2060 ns, with EN raised while it is open
+iref 0 iref pwl(0 100u 1750n 100u 1750.1n 0 2060n 0 2060.1n 100u)
 rref iref 0 1meg
 
 * EN and RANGE, 100 ps edges through 200 ohm
-ven endrive 0 pwl(0 0 100n 0 100.1n {vddl} 1300n {vddl} 1300.1n 0 1460n 0 1460.1n {vddl} 1750n {vddl} 1760n 0 1870n 0 1870.1n {vddl})
+ven endrive 0 pwl(0 0 100n 0 100.1n {vddl} 1600n {vddl} 1600.1n 0 1760n 0 1760.1n {vddl} 2050n {vddl} 2060n 0 2170n 0 2170.1n {vddl})
 ren endrive en 200
-vrange rangedrive 0 pwl(0 0 50n 0 60n {vddl} 640n {vddl} 640.1n 0 1180n 0 1180.1n {vddl} 1750n {vddl} 1760n 0 1870n 0 1870.1n {vddl})
+vrange rangedrive 0 pwl(0 0 50n 0 60n {vddl} 940n {vddl} 940.1n 0 1480n 0 1480.1n {vddl} 2050n {vddl} 2060n 0 2170n 0 2170.1n {vddl})
 rrange rangedrive range 200
 
 * 10 GHz tones: -17 dBm (about -6 dBm out, high range), then -10 dBm in each range
-venvelope envelope 0 pwl(0 0 620n 0 620.05n 0.0892 625n 0.0892 625.05n 0.2 630n 0.2 630.05n 0 1170n 0 1170.05n 0.2 1175n 0.2 1175.05n 0)
+venvelope envelope 0 pwl(0 0 920n 0 920.05n 0.0892 925n 0.0892 925.05n 0.2 930n 0.2 930.05n 0 1470n 0 1470.05n 0.2 1475n 0.2 1475.05n 0)
 bemf emf 0 v = v(envelope)*sin(2*pi*10e9*time)
 rsource emf src 50
 cblock src rfin 100p
@@ -62,7 +62,7 @@ while n <= $#hbts
   let n = n + 2
 end
 
-tran 10p 2400n 0 200p
+tran 10p 3100n 0 200p
 
 * largest Vce, the cells alone and every HBT
 let vce_cells = 0
@@ -83,8 +83,8 @@ end
 * supply current in each state: the Vce figure counts only if every enabled state really ran
 * windows: VDDL down, disabled, high range, low range, disabled again, IREF open, VDDL first
 * The VDDL-down window opens 25 ns after VCC is up, once the VCS crowbar has discharged what the ramp put there.
-compose starts values 35e-9 70e-9 600e-9 1150e-9 1400e-9 1700e-9 2350e-9
-compose stops values 50e-9 100e-9 620e-9 1170e-9 1440e-9 1750e-9 2400e-9
+compose starts values 35e-9 70e-9 900e-9 1450e-9 1700e-9 2000e-9 3050e-9
+compose stops values 50e-9 100e-9 920e-9 1470e-9 1740e-9 2050e-9 3100e-9
 compose enabled values 0 0 1 1 0 0 1
 let icc = -i(vcc)
 let failed = 0
