@@ -91,12 +91,18 @@ foreach case 1 2 3 4
   end
 
   * the loop counts only if the amplifier is enabled
+  let icc = 0
   op
   let icc = -i(vcc)*1000
   let enabled = v(enh)/v(vcc)
   echo "i_vcc_{$loop}_{$range}_ma = $&icc"
   if icc < 15
     echo "amplifier not enabled, $loop loop, $range range"
+    quit 1
+  end
+  * the transient fallback of a failed op has been seen to settle near 43 mA
+  if icc > 30
+    echo "operating point is wrong, $loop loop, $range range"
     quit 1
   end
   if enabled < 0.8

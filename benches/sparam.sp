@@ -28,6 +28,15 @@ rrange rangedrive range 200
 .nodeset v(xdut.xbias.mids)=1.05 v(xdut.xbias.fb)=0.95 v(xdut.xbias.oa)=0.85 v(xdut.xbias.ob)=0.9 v(xdut.xbias.po)={vdd-1.3}
 .nodeset v(xdut.c1)=2.0 v(xdut.vcs)=2.9 v(xdut.isup)=1.1 v(xdut.xsup.ref)=1.35 v(xdut.xsup.sense)=1.33
 
+* HBT self-heating hints. Each npn13G2 has a thermal node whose voltage is its rise in kelvin.
+* Started at ambient, the first Newton steps at slow_hot overshoot it to NaN and no fallback
+* recovers, so each node is started near its rise at the operating point instead.
+.nodeset v(xdut.xarray.x1.xq1.t)=6 v(xdut.xarray.x2.xq1.t)=6 v(xdut.xarray.x3.xq1.t)=6
+.nodeset v(xdut.xarray.x4.xq1.t)=6 v(xdut.xarray.x5.xq1.t)=6 v(xdut.xarray.x6.xq1.t)=6
+.nodeset v(xdut.xarray.x1.xq2.t)=14 v(xdut.xarray.x2.xq2.t)=14 v(xdut.xarray.x3.xq2.t)=14
+.nodeset v(xdut.xarray.x4.xq2.t)=14 v(xdut.xarray.x5.xq2.t)=14 v(xdut.xarray.x6.xq2.t)=14
+.nodeset v(xdut.xbias.xqr1.t)=6 v(xdut.xbias.xqr2.t)=6 v(xdut.xbias.xql.t)=0.2
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -36,6 +45,8 @@ option numdgt=8
 
 * Values go into set variables, because each analysis makes a new plot.
 * high range
+* A failed op makes no plot, so icc must read zero then, not an older value.
+let icc = 0
 op
 let icc = -i(vcc)*1000
 set i_hi_ma = "$&icc"
@@ -44,6 +55,7 @@ wrdata sp_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 * low range
 alter vrange dc = 0
+let icc = 0
 op
 let icc = -i(vcc)*1000
 set i_lo_ma = "$&icc"
