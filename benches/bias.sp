@@ -43,7 +43,7 @@ rrange rangedrive range 200
 
 * Operating-point hints. Without them the DC solve of the whole circuit fails at tt,
 * because gmin stepping passes through states where the bias loops are half on.
-.nodeset v(enh)={vdd} v(xbias.run)={vdd} v(xbias.kill)=0 v(xsup.enb)=0
+.nodeset v(enh)={vdd} v(xbias.run)={vdd} v(xbias.kill)=0 v(xbias.lgb)=0 v(xsup.enb)=0
 .nodeset v(xbias.ng)=0.8 v(xbias.pg)={vdd-1.1} v(xbias.pgs)={vdd-1.1} v(xbias.pgf)={vdd-1.1}
 .nodeset v(xbias.repc)=2.0 v(xbias.fd)={vdd} v(vbb)=0.95 v(vbbsense)=0.95 v(vcas)=1.75
 .nodeset v(xbias.mids)=1.05 v(xbias.fb)=0.95 v(xbias.oa)=0.85 v(xbias.ob)=0.9 v(xbias.po)={vdd-1.3}

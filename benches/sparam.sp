@@ -22,7 +22,7 @@ rrange rangedrive range 200
 
 * Operating-point hints. Without them the DC solve of the whole circuit fails at tt,
 * because gmin stepping passes through states where the bias loops are half on.
-.nodeset v(xdut.enh)={vdd} v(xdut.xbias.run)={vdd} v(xdut.xbias.kill)=0 v(xdut.xsup.enb)=0
+.nodeset v(xdut.enh)={vdd} v(xdut.xbias.run)={vdd} v(xdut.xbias.kill)=0 v(xdut.xbias.lgb)=0 v(xdut.xsup.enb)=0
 .nodeset v(xdut.xbias.ng)=0.8 v(xdut.xbias.pg)={vdd-1.1} v(xdut.xbias.pgs)={vdd-1.1} v(xdut.xbias.pgf)={vdd-1.1}
 .nodeset v(xdut.xbias.repc)=2.0 v(xdut.xbias.fd)={vdd} v(xdut.vbb)=0.95 v(xdut.vcas)=1.75
 .nodeset v(xdut.xbias.mids)=1.05 v(xdut.xbias.fb)=0.95 v(xdut.xbias.oa)=0.85 v(xdut.xbias.ob)=0.9 v(xdut.xbias.po)={vdd-1.3}
