@@ -15,7 +15,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - With EN low at VCC 3.6 V the line sits at VCC and one HBT of each stack holds at least 1.8 V.
      - high
      - Collector supply block that is off whenever the mirror is off, with an rhigh bleed.
-     - headroom bench, every state at VCC 3.6 V (runs; vce_max still missed, 1.73 V at tt, during start-up and a 10 ns VCC ramp)
+     - headroom bench, every state at VCC 3.6 V: 1.31 to 1.48 V at three corners, 1.66 V at slow_hot during the VDDL-first start-up (open)
    * - R2
      - At fast_cold and 3.6 V the -6 dBm output swing takes the upper HBT past 1.5 V.
      - high
@@ -35,12 +35,12 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The gain budget misses the high range at slow_hot and the low-range spread exceeds its window.
      - high
      - R1 of 5.6 ohm plus Ron, R2 of 55.6 ohm, Nx=4 lower HBT, short rppd.
-     - cell bench gm and emitter impedance per corner; sparam bench (runs at three corners, not at slow_hot)
+     - cell bench gm and emitter impedance per corner; sparam bench: 8.82 dB high range at slow_hot (open), low range 3.03 to 5.30 dB
    * - R6
      - rsil's temperature coefficient lifts the 2 GHz gain at slow_hot.
      - high
      - rsil plus rppd terminations near 46 ohm.
-     - sparam bench S21 at 2, 10 and 35 GHz (runs at three corners, not at slow_hot)
+     - sparam bench S21 at 2, 10 and 35 GHz: 10.55, 8.82 and 5.56 dB at slow_hot
    * - R7
      - The degenerated Cin is half the first estimate.
      - medium
@@ -50,12 +50,12 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - VDDL 1.08 V against VCC 3.6 V is in no corner, and the shifter has no state with VDDL down.
      - medium
      - Function rows at both ends of VDDL, an explicit pull-down in the shifter.
-     - function bench at VDDL 1.08 and 1.32 V: 0.6 dB apart at slow_hot, main_hi missed there (8.80 dB)
+     - function bench at VDDL 1.08 and 1.32 V: 0.6 dB apart at slow_hot, main_hi missed there (8.79 dB)
    * - R9
      - A large input coupling capacitor sets start-up and range settling.
      - low
      - 100 pF bench DC block, settling given as 5.3 x 100 ohm x C.
-     - function bench start-up: 428 to 523 ns over the corners with 100 pF
+     - function bench start-up: 627 to 791 ns over the corners with 100 pF
    * - R10
      - A DC-coupled source at 0 V pulls the base line down.
      - low
@@ -100,7 +100,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - With ideal bias the high range was already short of bandwidth at slow_cold (33.5 GHz) and the low range had 0.15 dB of margin at slow_hot.
      - high
      - Open for the corners work: end sections, the base resistor's pole with Cin, the collector shunt, and the low range's placement in its window.
-     - sparam bench at every corner
+     - sparam bench at every corner: bw_hi 32.3 GHz at slow_cold and 21.9 GHz at slow_hot, s21_lo 3.03 dB at slow_hot (open)
    * - F6
      - The high range's gain follows VDDL through the switch's gate drive (0.6 dB from 1.08 to 1.32 V at tt with ideal bias).
      - medium

@@ -13,7 +13,7 @@ pocketwave is a six-cell traveling-wave driver amplifier in IHP SG13G2, a hard I
  EN, RANGE -- pw_pinbuf (VDDL) -- pw_lshift (VCC) -- ENH to pw_bias and pw_csup
 ```
 
-The bias generator (pw_bias) mirrors IREF into a replica of one cell at a quarter of its current and closes a loop through an hv NMOS follower onto VBB, so each cell carries 3 mA in both ranges. It also sets VCAS between the line and the emitters, slows RANGE into RNGS, and sources 50 uA (ISUP) into the collector supply. The collector supply (pw_csup) is an hv PMOS pass device from VCC to VCS that is fully on at low VCC and clamps the line's DC level to a ceiling made from ISUP in rppd at high VCC. When EN falls, the collector supply turns off and crowbars VCS at once, and the cells stay on for a short delay so they discharge the line.
+The bias generator (pw_bias) mirrors IREF into a replica of one cell at a quarter of its current and closes a loop through an hv NMOS follower onto VBB, so each cell carries 3 mA in both ranges. It also sets VCAS between the line and the emitters, slows RANGE into RNGS, and sources 50 uA (ISUP) into the collector supply. The collector supply (pw_csup) is an hv PMOS pass device from VCC to VCS that is fully on at low VCC and clamps the line's DC level to a ceiling made from ISUP in rppd at high VCC. When EN falls, the collector supply turns off and crowbars VCS at once, and the cells stay on for a short delay so they discharge the line. When EN rises, the replica loop is held off until the collector line is up, so the cells never start against an empty line, and with IREF open they stay off.
 
 ## Pins
 
@@ -32,27 +32,27 @@ The bias generator (pw_bias) mirrors IREF into a replica of one cell at a quarte
 
 The figures come from one run of `signoff run signoff/pocketwave.toml` on the schematic (every corner, with estimated wire loads). Each names its bench.
 
-| Figure | tt | Other corners | Bench |
+| Figure | tt | Worst corner | Bench |
 |---|---|---|---|
-| S21 at 10 GHz, high range | 11.20 dB | 10.10 (slow_cold), 13.04 (fast_cold) | sparam |
-| S21 at 10 GHz, low range | 4.33 dB | 3.45 (slow_cold), 5.32 (fast_cold) | sparam |
-| Upper 3-dB edge, high range | 37.3 GHz | 32.3 (slow_cold), 53.9 (fast_cold) | sparam |
-| Upper 3-dB edge, low range | 61.5 GHz | 51.8 (slow_cold), 70.7 (fast_cold) | sparam |
-| Largest S11, 2 to 35 GHz | -19.9 dB high, -19.2 dB low | -14.0 dB worst (fast_cold, low) | sparam |
-| Amplifier K and mu, lowest 1 to 100 GHz | 75.8 and 1.203 | 74.7 and 1.187 worst | sparam |
-| Gain in the transient, high and low range | 11.16 and 4.31 dB | 8.80 dB high at slow_hot (missed), 3.03 dB low at slow_hot | function |
-| Supply power, high range | 67.8 mW | | function |
-| Start-up from EN, within 2% of VCC current | 428 ns | 523 ns (slow_cold) | function |
-| Output P1dB, high range | +5.0 dBm | +4.5 dBm (slow_cold) | compression |
-| Input P1dB, low range | +1.7 dBm | +0.3 dBm (fast_cold) | compression |
-| Largest HBT Vce at VCC 3.6 V, every state | 1.73 V (missed) | 1.60 V (fast_cold) | headroom |
-| Lowest loop phase margin | 55.0 deg | 52.2 deg (fast_cold) | bias |
-| Noise figure at 10 GHz, high range | 5.18 dB | 5.60 dB (slow_cold) | noise |
-| Base-line Bragg frequency, high range | 68.3 GHz | 65.3 (slow_hot) | bragg |
+| S21 at 10 GHz, high range | 11.19 dB | 8.82 dB, slow_hot (missed) | sparam |
+| S21 at 10 GHz, low range | 4.31 dB | 3.03 dB slow_hot, 5.30 dB fast_cold | sparam |
+| Upper 3-dB edge, high range | 37.2 GHz | 21.9 GHz slow_hot, 32.3 GHz slow_cold (missed) | sparam |
+| Upper 3-dB edge, low range | 61.5 GHz | 36.5 GHz, slow_hot | sparam |
+| Largest S11, 2 to 35 GHz | -19.9 dB high, -19.2 dB low | -14.0 dB, fast_cold low range | sparam |
+| Amplifier K and mu, lowest 1 to 100 GHz | 76.0 and 1.203 | 74.7 and 1.187 | sparam |
+| Gain in the transient, high and low range | 11.15 and 4.30 dB | 8.79 dB high (missed) and 3.01 dB low, slow_hot | function |
+| Supply power, high range | 68.1 mW | | function |
+| Start-up from EN, within 2% of VCC current | 705 ns | 791 ns, slow_cold | function |
+| Output P1dB, high range | +5.0 dBm | +4.4 dBm, slow_hot | compression |
+| Input P1dB, low range | +1.7 dBm | +0.3 dBm, fast_cold | compression |
+| Largest HBT Vce at VCC 3.6 V, every state | 1.39 V | 1.66 V, slow_hot (missed) | headroom |
+| Lowest loop phase margin | 54.9 deg | 52.2 deg, fast_cold (supply loop) | bias |
+| Noise figure at 10 GHz, high range | 5.18 dB | 5.72 dB, slow_hot | noise |
+| Base-line Bragg frequency, high range | 68.3 GHz | 65.3 GHz, slow_hot | bragg |
 | Cell K and mu, lowest 1 to 100 GHz | 2.32 and 1.030 | 2.00 (fast_cold) and 1.026 (slow_cold) | cell |
 | Line inductor Q, 1 to 100 GHz | 14.71 to 15.26 | | inductor |
 
-At slow_hot the DC solve of the whole circuit fails, so the sparam, noise, bias and compression benches give no figure there, while the transient benches run. A third of the mismatch samples at tt fail the same way. These, the rows that are missed, and the parts not built yet (layout, model, faults, datasheet) are listed in signoff/pending with their figures and reasons.
+The mismatch run at tt gives 10.92 to 11.41 dB in the high range and 4.13 to 4.32 dB in the low range over the 26 of 30 samples whose DC operating point converges. The missed rows, the four samples and the parts not built yet (layout, model, faults, datasheet) are listed in signoff/pending with their figures and reasons.
 
 ## Use
 

@@ -26,7 +26,11 @@ The first function run at tt read about 0.2 mA of VCC current in its quiet windo
 
 ## VCS rose with a fast VCC ramp while the amplifier was off
 
-In the headroom bench at fast_cold, VCS reached 1.77 V at 20 ns with EN low, and an off cell's upper HBT saw 1.86 V. The 7.3 pF Miller capacitor holds the pass gate near VCS while VCC ramps in 10 ns, so the 5 mm pass device conducts before its gate pull-up (an hv PMOS on ENH) can follow. pw_csup now has an hv NMOS crowbar on VCS, driven by the inverse of ENH, which takes that current and holds the line near ground whenever ENH is low. The same run then peaked at 1.60 V, during start-up rather than at power-up.
+In the headroom bench at fast_cold, VCS reached 1.77 V at 20 ns with EN low, and an off cell's upper HBT saw 1.86 V. The 7.3 pF Miller capacitor and the pass device's own gate (about 17 pF in all) hold the pass gate near VCS while VCC ramps in 10 ns, so the 5 mm pass device conducts before its 10u gate pull-up can follow. Two changes fixed it. An hv NMOS crowbar on VCS, driven by the inverse of ENH, discharges VCS whenever ENH is low. The gate pull-up (MEN) is now 200u wide, so the gate follows the ramp. The largest Vce in the first 100 ns is now 0.47 to 0.67 V over the corners.
+
+## The cells started against an empty line
+
+With the crowbar in, the headroom run still peaked at 1.74 V at tt, 1.80 V at slow_cold and 1.82 V at slow_hot, during start-up. The cells came on before the collector line. With C1 near 0 V, VCAS (which is referenced to C1) settled near 0.8 V, the replica saturated and its loop wound VBB up to about 1.1 V. When the supply arrived, the cells drew about 30 mA, VCS went up to 3 V, and when VCAS caught up the current fell and the line jumped past the still-low cascode node. pw_bias now holds the replica loop off (an hv NMOS on its collector) until the line is above one NMOS threshold, sensed at C1 through a 100k rhigh. The same hold keeps the cells off with IREF open, where VBB used to sit at 0.82 V. The cost is a longer start-up (627 to 791 ns over the corners, against 1000 ns allowed) and a current overshoot of about 50% for 100 ns when the loop is released. The largest Vce is now 1.31 V at fast_cold, 1.39 V at tt and 1.48 V at slow_cold. At slow_hot it is 1.66 V, 440 ns after EN in the VDDL-first power-up, so the sequencing is not finished there.
 
 ## The line ceiling sat 10% high at wcs
 
@@ -34,7 +38,7 @@ rppd's corner moves the ceiling with it. With the first RREF the line sat at 2.4
 
 ## The DC solve of the whole circuit fails without hints
 
-gmin and source stepping found no operating point of the whole amplifier at tt, and the transient fallback stopped with a timestep too small. With .nodeset hints on the bias and supply nodes (enable, mirror lines, replica collector, VBB, VCAS, the line and VCS), tt, slow_cold and fast_cold converge. slow_hot still does not: every AC bench (sparam, noise, bias) fails there, while the transient benches start from a zero-volt operating point and run. This is open. The hints that failed at slow_hot are listed in the pending row.
+gmin and source stepping found no operating point of the whole amplifier at tt, and the transient fallback stopped with a timestep too small. With .nodeset hints on the bias and supply nodes (enable, mirror lines, replica collector, VBB, VCAS, the line and VCS), tt, slow_cold and fast_cold converge. slow_hot still did not, because of the HBTs' self-heating. Each npn13G2 has a thermal node whose voltage is its temperature rise in kelvin, and the first Newton steps from ambient overshoot it to NaN ("The temperature limiting function received NaN"), after which no fallback recovers. Hints on the 15 thermal nodes (6 K for a cell's lower HBT, 14 K for its cascode) make the solve converge directly. At slow_hot the solved point matches a 3 us transient from power-up within 1e-6 (20.2045 mA, VBB 0.8958 V, VCAS 1.6458 V, C1 1.9754 V). The bias bench's supply-loop cases at VCC 3.6 V and slow_hot, and a few mismatch samples, still fail the same way.
 
 ## The phase margin came out 360 degrees high
 
