@@ -22,7 +22,7 @@ The line ceiling is a current from the IREF mirror in rppd, and that mirror live
 
 ## The function and headroom windows came before the bias had started
 
-The first function run at tt read about 0.2 mA of VCC current in its quiet window at 150 ns, so the start-up measure failed. The replica mirror charges about 5 pF of gate through its 10k isolation resistor, and the replica loop then settles VBB against the 12.7 pF bypass, so the cells reach 2% of their final current only after about 420 ns at tt (455 ns at slow_hot). RNGS is slowed to a 100 ns time constant, so the low range needs about 500 ns after a RANGE edge. The function bench now measures the high range at 700 to 750 ns and the low range at 1290 to 1300 ns, and the headroom bench's state windows moved the same way. The start-up row's limit (1000 ns) still holds.
+The first function run at tt read about 0.2 mA of VCC current in its quiet window at 150 ns, so the start-up measure failed. The replica mirror charges about 5 pF of gate through its isolation resistor, the replica loop then settles VBB against the 12.7 pF bypass, and since the line-first hold (below) the cells wait for the collector line as well. The current now settles within 2% 627 to 791 ns after EN over the corners. RNGS has a 100 ns time constant, so the low range needs about 500 ns after a RANGE edge. The function bench measures the high range at 900 to 950 ns and the low range at 1490 to 1500 ns, and the headroom bench's state windows leave the same times. The start-up row's limit (1000 ns) is unchanged.
 
 ## VCS rose with a fast VCC ramp while the amplifier was off
 
