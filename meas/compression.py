@@ -22,20 +22,10 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def column(vectors, path, *names):
-    for name in names:
-        if name in vectors:
-            values = vectors[name]
-            if np.iscomplexobj(values):
-                raise rf.MeasureError(f"{path}: {name} is complex, a transient was expected")
-            return values
-    raise rf.MeasureError(f"{path}: no column {' or '.join(names)}")
-
-
 def level_sweep(path, options):
     time, vectors = rf.read_wrdata(path)
-    emf = column(vectors, path, "v(emf)", "emf")
-    out = column(vectors, path, "v(out)", "out")
+    emf = rf.real_column(vectors, path, "v(emf)", "emf")
+    out = rf.real_column(vectors, path, "v(out)", "out")
     if np.any(np.diff(time) <= 0):
         raise rf.MeasureError(f"{path}: time does not rise")
     if options.window <= 0 or not 0 <= options.settle < options.window:

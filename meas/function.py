@@ -22,17 +22,6 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def column(vectors, path, *names):
-    lowered = {name.lower(): values for name, values in vectors.items()}
-    for name in names:
-        if name in lowered:
-            values = lowered[name]
-            if np.iscomplexobj(values):
-                raise rf.MeasureError(f"{path}: {name} is complex, a transient was expected")
-            return values
-    raise rf.MeasureError(f"{path}: no column {' or '.join(names)}")
-
-
 def window_mean(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -73,10 +62,10 @@ def measure(folder, options):
     time, vectors = rf.read_wrdata(path)
     if np.any(np.diff(time) <= 0):
         raise rf.MeasureError(f"{path}: time does not rise")
-    emf = column(vectors, path, "v(emf)", "emf")
-    out = column(vectors, path, "v(out)", "out")
-    i_vcc = column(vectors, path, "i(vcc)", "vcc#branch")
-    i_vddl = column(vectors, path, "i(vddl)", "vddl#branch")
+    emf = rf.real_column(vectors, path, "v(emf)", "emf")
+    out = rf.real_column(vectors, path, "v(out)", "out")
+    i_vcc = rf.real_column(vectors, path, "i(vcc)", "vcc#branch")
+    i_vddl = rf.real_column(vectors, path, "i(vddl)", "vddl#branch")
 
     quiet_start, quiet_stop = options.quiet
     for name, (start, stop) in (("quiet", options.quiet), ("tone-hi", options.tone_hi), ("tone-lo", options.tone_lo)):

@@ -55,6 +55,18 @@ def read_wrdata(path):
     return scale, vectors
 
 
+def real_column(vectors, path, *names):
+    """The first of names that the file holds, matched without case, as a real transient vector."""
+    lowered = {name.lower(): values for name, values in vectors.items()}
+    for name in names:
+        if name.lower() in lowered:
+            values = lowered[name.lower()]
+            if np.iscomplexobj(values):
+                raise MeasureError(f"{path}: {name} is complex, a transient was expected")
+            return values
+    raise MeasureError(f"{path}: no column {' or '.join(names)}")
+
+
 def read_two_port(path):
     """A two-port skrf.Network from wrdata columns s_1_1, s_2_1, s_1_2, s_2_2."""
     freq, vectors = read_wrdata(path)

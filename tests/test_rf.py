@@ -192,3 +192,12 @@ def test_main_exits_1_with_message(capsys):
         rf.main(failing)
     assert stop.value.code == 1
     assert "measurement failed: no tone" in capsys.readouterr().err
+
+
+def test_real_column_by_name_and_case():
+    vectors = {"V(OUT)": np.array([1.0, 2.0]), "s_2_1": np.array([1j, 2j])}
+    assert list(rf.real_column(vectors, "run.txt", "v(in)", "v(out)")) == [1.0, 2.0]
+    with pytest.raises(rf.MeasureError, match="s_2_1 is complex"):
+        rf.real_column(vectors, "run.txt", "s_2_1")
+    with pytest.raises(rf.MeasureError, match="no column v\\(in\\) or i\\(vcc\\)"):
+        rf.real_column(vectors, "run.txt", "v(in)", "i(vcc)")
