@@ -16,7 +16,7 @@ vrange rangedrive 0 pwl(0 0 10n {vddl} 955n {vddl} 955.1n 0)
 rrange rangedrive range 200
 
 * 10 GHz tone at -20 dBm available, gated to 940-950 ns and 1490-1500 ns
-* The cells start only once the line is up, so the current settles 650 to 850 ns after EN,
+* The cells start only once the line is up, so the current settles 600 to 800 ns after EN,
 * and the range takes about 500 ns to settle through RNGS and the DC block.
 venvelope envelope 0 pwl(0 0 940n 0 940.05n 0.06325 950n 0.06325 950.05n 0 1490n 0 1490.05n 0.06325 1500n 0.06325 1500.05n 0)
 bemf emf 0 v = v(envelope)*sin(2*pi*10e9*time)
