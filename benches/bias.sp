@@ -10,7 +10,8 @@ xshift enl enh vddl vcc 0 pw_lshift
 xbias iref enh rng rngs vbb vbbsense vcas c1 isup vcc 0 pw_bias
 xsup vcc enh isup vcs c1sense 0 pw_csup
 xbase rfin b1 b2 b3 b4 b5 b6 vbb 0 pw_base_line
-xarray b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 vcas rngs 0 pw_array
+xarray b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6
++ vcas rngs 0 pw_array
 xcoll rfout c1 c2 c3 c4 c5 c6 vcs 0 pw_coll_line
 cwvcas vcas 0 20f
 cwrngs rngs 0 30f

@@ -3,7 +3,8 @@ pocketwave base line Bragg frequency and image impedance, both ranges
 * base line with the array on its taps
 .include netlist/pw_array.spice
 xline in t1 t2 t3 t4 t5 t6 vbb 0 pw_base_line
-xarray t1 t2 t3 t4 t5 t6 c1 c2 c3 c4 c5 c6 vcas rng 0 pw_array
+xarray t1 t2 t3 t4 t5 t6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6
++ vcas rng 0 pw_array
 
 * port through the bench DC block
 vin src 0 dc 0 ac 1

@@ -1,7 +1,7 @@
 pocketwave cell S-parameters, both ranges
 
 * The line sits at VCC less the drop of the largest termination, clamped at 2.5 V.
-xdut b c vcas rng 0 pw_cell
+xdut b c mid emit vcas rng 0 pw_cell
 
 * port 1 and base bias tee
 vin in 0 dc 0 ac 1 portnum 1 z0 50
@@ -74,8 +74,8 @@ dowhile range < 2
     alter vcas dc = $&vcasv
     op
     let ic = -i(vcc)
-    let ve = v(xdut.emit)
-    let vbe = v(vcas) - v(xdut.mid)
+    let ve = v(emit)
+    let vbe = v(vcas) - v(mid)
     let vcasv = ve + (vline - ve)/2 + 0.05 + vbe
     if ic > 3m
       let high = vb
@@ -89,9 +89,9 @@ dowhile range < 2
   op
   let ic = -i(vcc)
   let ie = -i(vcc) - i(vcas) - i(vbb)
-  let r1 = (v(xdut.emit) - v(xdut.tap))/ie
-  let vce_upper = v(c) - v(xdut.mid)
-  let vce_lower = v(xdut.mid) - v(xdut.emit)
+  let r1 = (v(emit) - v(xdut.tap))/ie
+  let vce_upper = v(c) - v(mid)
+  let vce_lower = v(mid) - v(emit)
   let ic_ma = ic*1000
   let vce_max = vce_upper
   if vce_lower > vce_upper
@@ -124,7 +124,7 @@ dowhile range < 2
 
   * emitter impedance from the drop across R1
   ac lin 1 10e9 10e9
-  let ze = r1*mag(v(xdut.emit)/(v(xdut.emit) - v(xdut.tap)))
+  let ze = r1*mag(v(emit)/(v(emit) - v(xdut.tap)))
 
   if range = 0
     let k_hi = kmin

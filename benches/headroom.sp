@@ -40,8 +40,8 @@ set num_threads=1
 * An HBT whose emitter is on GND names the bench's net ground.
 set hbts = ( )
 foreach k 1 2 3 4 5 6
-  set hbts = ( $hbts xdut.c{$k} xdut.xarray.x{$k}.mid )
-  set hbts = ( $hbts xdut.xarray.x{$k}.mid xdut.xarray.x{$k}.emit )
+  set hbts = ( $hbts xdut.c{$k} xdut.m{$k} )
+  set hbts = ( $hbts xdut.m{$k} xdut.e{$k} )
 end
 set cell_hbts = $#hbts
 

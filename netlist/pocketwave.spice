@@ -15,7 +15,8 @@ xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * lines and array
 xbase RFIN B1 B2 B3 B4 B5 B6 VBB GND pw_base_line
-xarray B1 B2 B3 B4 B5 B6 C1 C2 C3 C4 C5 C6 VCAS RNGS GND pw_array
+xarray B1 B2 B3 B4 B5 B6 C1 C2 C3 C4 C5 C6 M1 M2 M3 M4 M5 M6 E1 E2 E3 E4 E5 E6
++ VCAS RNGS GND pw_array
 xcoll RFOUT C1 C2 C3 C4 C5 C6 VCS GND pw_coll_line
 
 * wire-load estimates, routing between the blocks

@@ -6,24 +6,26 @@ S {}
 E {}
 C {devices/ipin.sym} 60 -700 0 0 {name=p1 lab=B}
 C {devices/iopin.sym} 60 -670 0 0 {name=p2 lab=C}
+C {devices/iopin.sym} 60 -760 0 0 {name=p6 lab=M}
+C {devices/iopin.sym} 60 -730 0 0 {name=p7 lab=E}
 C {devices/ipin.sym} 60 -640 0 0 {name=p3 lab=VCAS}
 C {devices/ipin.sym} 60 -610 0 0 {name=p4 lab=RNG}
 C {devices/iopin.sym} 60 -580 0 0 {name=p5 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l1 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l2 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l3 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l3 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l4 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_pin.sym} 420 -380 0 1 {name=l5 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 420 -380 0 1 {name=l5 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 380 -350 0 0 {name=l6 sig_type=std_logic lab=BASE}
-C {devices/lab_pin.sym} 420 -320 0 1 {name=l7 sig_type=std_logic lab=EMIT}
+C {devices/lab_pin.sym} 420 -320 0 1 {name=l7 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l8 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 200 -350 0 0 {name=RB w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -380 0 0 {name=l9 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 sig_type=std_logic lab=BASE}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
-C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=EMIT}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
 C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
