@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/pw_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := inductor bragg cell sparam compression function headroom bias noise
 
-.PHONY: all netlist sim test deps pytest signoff pending clean
+.PHONY: all netlist sim test deps pytest signoff pending crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -31,6 +31,23 @@ sim: netlist
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/pocketwave.toml $$bench --corner tt || exit 1; \
 	done
+
+# Crossings of the specification's ranges, once outside CI; the logs go into build/crossings
+CROSSINGS := signoff/crossings/pocketwave.toml
+CROSSING_RUNS := fast_hot:sparam fast_hot:headroom fast_hot:function \
+  fast_hot_low:sparam fast_hot_low:function \
+  slow_devices_fast_passives:sparam fast_devices_slow_passives:sparam \
+  sf_cold:function fs_cold:function
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@missed=""; for run in $(CROSSING_RUNS); do \
+	  corner=$${run%%:*}; bench=$${run#*:}; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || missed="$$missed $$run"; \
+	  grep -E "^($$bench $$corner|row )" build/crossings/$$corner.$$bench.log; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings with a missed row or a failed run:$$missed"; exit 1; fi
 
 pytest:
 	$(PYTHON) -m pytest -q tests
