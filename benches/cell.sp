@@ -18,15 +18,18 @@ vcc line 0 dc {min(2.5, vdd - 1.1)}
 * cascode base fed through a choke so the cell's own bypass carries the AC
 lcas vcas cascode 1m
 vcas cascode 0 dc 2.0
-vrng rng 0 dc {vddl}
+vrng rng 0 dc 1.2
 
 .control
 set num_threads=1
 
-let vhigh = @vrng[dc]
+* The switch's gate sits at 1.2 V in the high range, the level the bias generator makes from VCC.
+* A third pass at 1.1 V, the low end of that level, shows how far the gain follows it.
+let vgate = 1.2
+let vgate_low = 1.1
 let vline = @vcc[dc]
 let failed = 0
-let range = 0
+let pass = 0
 let low = 0
 let high = 0
 let vb = 0
@@ -56,12 +59,27 @@ let cout_hi = 0
 let ze_hi = 0
 let ic_hi = 0
 let vce_hi = 0
+let k_lo = 0
+let mu_lo = 0
+let rin_lo = 0
+let gm_lo = 0
+let cin_lo = 0
+let cout_lo = 0
+let ze_lo = 0
+let ic_lo = 0
+let vce_lo = 0
+let gm_hi_low_gate = 0
 
-dowhile range < 2
-  if range = 0
-    alter vrng dc = $&vhigh
-  else
+* passes: high range, low range, high range at the low gate level
+dowhile pass < 3
+  if pass = 0
+    alter vrng dc = $&vgate
+  end
+  if pass = 1
     alter vrng dc = 0
+  end
+  if pass = 2
+    alter vrng dc = $&vgate_low
   end
 
   * trim VBB for 3.0 mA by bisection, and VCAS for a 0.1 V lower Vce on the upper HBT
@@ -126,7 +144,7 @@ dowhile range < 2
   ac lin 1 10e9 10e9
   let ze = r1*mag(v(emit)/(v(emit) - v(xdut.tap)))
 
-  if range = 0
+  if pass = 0
     let k_hi = kmin
     let mu_hi = mumin
     let rin_hi = rinmin
@@ -137,7 +155,30 @@ dowhile range < 2
     let ic_hi = ic_ma
     let vce_hi = vce_max
   end
-  let range = range + 1
+  if pass = 1
+    let k_lo = kmin
+    let mu_lo = mumin
+    let rin_lo = rinmin
+    let gm_lo = gm
+    let cin_lo = cin_ff
+    let cout_lo = cout_ff
+    let ze_lo = ze
+    let ic_lo = ic_ma
+    let vce_lo = vce_max
+  end
+  if pass = 2
+    let gm_hi_low_gate = gm
+    if kmin < k_hi
+      let k_hi = kmin
+    end
+    if mumin < mu_hi
+      let mu_hi = mumin
+    end
+    if rinmin < rin_hi
+      let rin_hi = rinmin
+    end
+  end
+  let pass = pass + 1
 end
 
 if failed > 0
@@ -145,36 +186,37 @@ if failed > 0
   quit 1
 end
 
-if kmin > k_hi
-  let kmin = k_hi
-end
-if mumin > mu_hi
-  let mumin = mu_hi
-end
-if rinmin > rin_hi
-  let rinmin = rin_hi
-end
-if vce_max < vce_hi
-  let vce_max = vce_hi
-end
+* worst of both ranges
+let kmin = min(k_hi, k_lo)
+let mumin = min(mu_hi, mu_lo)
+let rinmin = min(rin_hi, rin_lo)
+let vce_max = max(vce_hi, vce_lo)
 let s21_hi = 20*log10(150*gm_hi/1000) - 0.5
-let s21_lo = 20*log10(150*gm/1000) - 0.5
+let s21_lo = 20*log10(150*gm_lo/1000) - 0.5
+let gate_step = 20*log10(gm_hi/gm_hi_low_gate)
 
 echo "k_min = $&kmin"
 echo "mu_min = $&mumin"
+echo "k_hi_min = $&k_hi"
+echo "k_lo_min = $&k_lo"
+echo "mu_hi_min = $&mu_hi"
+echo "mu_lo_min = $&mu_lo"
 echo "rin_min_ohm = $&rinmin"
+echo "rin_hi_min_ohm = $&rin_hi"
+echo "rin_lo_min_ohm = $&rin_lo"
 echo "gm_hi_ms = $&gm_hi"
-echo "gm_lo_ms = $&gm"
+echo "gm_lo_ms = $&gm_lo"
 echo "ze_hi_ohm = $&ze_hi"
-echo "ze_lo_ohm = $&ze"
+echo "ze_lo_ohm = $&ze_lo"
 echo "cin_hi_ff = $&cin_hi"
-echo "cin_lo_ff = $&cin_ff"
+echo "cin_lo_ff = $&cin_lo"
 echo "cout_hi_ff = $&cout_hi"
-echo "cout_lo_ff = $&cout_ff"
+echo "cout_lo_ff = $&cout_lo"
 echo "ic_hi_ma = $&ic_hi"
-echo "ic_lo_ma = $&ic_ma"
+echo "ic_lo_ma = $&ic_lo"
 echo "vce_cell_max_v = $&vce_max"
 echo "s21_hi_est_db = $&s21_hi"
 echo "s21_lo_est_db = $&s21_lo"
+echo "gain_hi_gate_1v2_over_1v1_db = $&gate_step"
 .endc
 .end

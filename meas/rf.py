@@ -110,6 +110,16 @@ def worst_s11_db(network, start, stop):
     return float(np.max(db(network.s[band, 0, 0])))
 
 
+def flatness_db(network, start, stop):
+    """Largest minus smallest S21 in dB from start to stop, both ends included."""
+    freq = network.f
+    band = (freq > start) & (freq < stop)
+    if start < freq[0] or stop > freq[-1]:
+        raise MeasureError(f"{start / 1e9:g} to {stop / 1e9:g} GHz is not inside the sweep")
+    gain = np.concatenate([db(network.s[band, 1, 0]), [s21_db(network, start), s21_db(network, stop)]])
+    return float(np.max(gain) - np.min(gain))
+
+
 def upper_edge(network, reference, drop_db=3.0):
     """First frequency above the reference where S21 falls drop_db below its value there.
 

@@ -47,6 +47,10 @@ def measure(folder):
         figures[f"s21_{name}_2g_db"] = rf.s21_db(network, 2e9)
         figures[f"s21_{name}_35g_db"] = rf.s21_db(network, 35e9)
 
+    # largest minus smallest gain over the band
+    for name, network in networks.items():
+        figures[f"flat_{name}_db"] = rf.flatness_db(network, 2e9, 35e9)
+
     # port 2 seen as port 1
     for name, network in networks.items():
         figures[f"s22_{name}_db"] = rf.worst_s11_db(network.flipped(), 2e9, 35e9)

@@ -34,35 +34,42 @@ C {devices/lab_pin.sym} 1040 -500 0 1 {name=l12 sig_type=std_logic lab=T6}
 C {pw_line_ind.sym} 1160 -500 0 0 {name=L7 spiceprefix=X l=115p}
 C {devices/lab_pin.sym} 1120 -500 0 0 {name=l13 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} 1200 -500 0 1 {name=l14 sig_type=std_logic lab=END}
-C {sg13g2_pr/cap_cmim.sym} 280 -380 0 0 {name=CP1 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -380 0 0 {name=CP1 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -410 0 0 {name=l15 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 440 -380 0 0 {name=CP2 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -380 0 0 {name=CP2 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -410 0 0 {name=l17 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 440 -350 0 0 {name=l18 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CP3 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CP3 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -410 0 0 {name=l19 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 600 -350 0 0 {name=l20 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 760 -380 0 0 {name=CP4 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -380 0 0 {name=CP4 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -410 0 0 {name=l21 sig_type=std_logic lab=T4}
 C {devices/lab_pin.sym} 760 -350 0 0 {name=l22 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=CP5 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=CP5 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -410 0 0 {name=l23 sig_type=std_logic lab=T5}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=6.67e-6 l=6.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -410 0 0 {name=l25 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l26 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 1400 -300 0 0 {name=RT1 w=12e-6 l=30.3e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l27 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l28 sig_type=std_logic lab=TMID}
-C {sg13g2_pr/rppd.sym} 1400 -180 0 0 {name=RT2 w=18e-6 l=1.64e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -210 0 0 {name=l29 sig_type=std_logic lab=TMID}
-C {devices/lab_pin.sym} 1400 -150 0 0 {name=l30 sig_type=std_logic lab=VBB}
 C {sg13g2_pr/cap_cmim.sym} 1560 -180 0 0 {name=CBY model=cap_cmim w=65e-6 l=65e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -210 0 0 {name=l31 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1560 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
 T {half sections at both ends} 200 -570 0 0 0.2 0.2 {}
 T {pads bring each tap to 90 fF with the cell and its feed} 200 -300 0 0 0.2 0.2 {}
-T {about 46 ohm, rsil 40% and rppd 60% to flatten the corners} 1440 -350 0 0 0.2 0.2 {}
-T {same sizes as the collector termination so both track} 1440 -330 0 0 0.2 0.2 {}
+T {47 ohm of short rppd, whose head resistance holds it within 6% over the corners} 1440 -350 0 0 0.2 0.2 {}
+T {No rsil: its corner moves the same way as rppd and the lines move the other way.} 1440 -330 0 0 0.2 0.2 {}
+T {same sizes as the collector termination so both track} 1440 -310 0 0 0.2 0.2 {}
 T {bias enters through the termination} 1600 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=RT1 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -450 0 0 {name=lt1 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 1400 -390 0 0 {name=lt2 sig_type=std_logic lab=TM1}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RT2 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -330 0 0 {name=lt3 sig_type=std_logic lab=TM1}
+C {devices/lab_pin.sym} 1400 -270 0 0 {name=lt4 sig_type=std_logic lab=TM2}
+C {sg13g2_pr/rppd.sym} 1400 -180 0 0 {name=RT3 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -210 0 0 {name=lt5 sig_type=std_logic lab=TM2}
+C {devices/lab_pin.sym} 1400 -150 0 0 {name=lt6 sig_type=std_logic lab=TM3}
+C {sg13g2_pr/rppd.sym} 1400 -60 0 0 {name=RT4 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -90 0 0 {name=lt7 sig_type=std_logic lab=TM3}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=lt8 sig_type=std_logic lab=VBB}

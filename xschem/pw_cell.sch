@@ -18,20 +18,17 @@ C {devices/lab_pin.sym} 420 -470 0 1 {name=l3 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l4 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l5 sig_type=std_logic lab=M}
-C {devices/lab_pin.sym} 380 -350 0 0 {name=l6 sig_type=std_logic lab=BASE}
+C {devices/lab_pin.sym} 380 -350 0 0 {name=l6 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 420 -320 0 1 {name=l7 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l8 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rppd.sym} 200 -350 0 0 {name=RB w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -380 0 0 {name=l9 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 sig_type=std_logic lab=BASE}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=4.9e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l14 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-as=11.0e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
+as=30.4p ad=28.5p ps=172.2u pd=161.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l15 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l16 sig_type=std_logic lab=GATE}
@@ -40,13 +37,26 @@ C {devices/lab_pin.sym} 820 -150 0 1 {name=l18 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RG w=0.5e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l19 sig_type=std_logic lab=RNG}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l20 sig_type=std_logic lab=GATE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=4.56p ad=3.04p ps=26.28u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l31 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l32 sig_type=std_logic lab=DAMP}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RL w=3.4e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 -90 0 0 {name=l33 sig_type=std_logic lab=DAMP}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l34 sig_type=std_logic lab=DAMPC}
+C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CL model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l35 sig_type=std_logic lab=DAMPC}
+C {devices/lab_pin.sym} 200 90 0 0 {name=l36 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RD w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=5}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l21 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l22 sig_type=std_logic lab=BYPASS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -350 0 0 {name=CB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l23 sig_type=std_logic lab=BYPASS}
 C {devices/lab_pin.sym} 1000 -320 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=RS w=1e-6 l=5.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=RS w=1e-6 l=1.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l26 sig_type=std_logic lab=SHUNT}
 C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=CS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -54,13 +64,15 @@ C {devices/lab_pin.sym} 1200 -380 0 0 {name=l27 sig_type=std_logic lab=SHUNT}
 C {devices/lab_pin.sym} 1200 -320 0 0 {name=l28 sig_type=std_logic lab=GND}
 T {Nx=3 cascode} 460 -540 0 0 0.2 0.2 {}
 T {Nx=4 lowers re and hi-injection} 460 -390 0 0 0.2 0.2 {}
-T {70 ohm base resistor keeps Re(Zin) > 0} 80 -300 0 0 0.2 0.2 {}
-T {5.6 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
-T {55.6 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
-T {50u keeps Coff near 30 fF} 860 -200 0 0 0.2 0.2 {}
+T {no base resistor, so the far cells keep their drive at 35 GHz} 460 -300 0 0 0.2 0.2 {}
+T {7 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
+T {40.8 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
+T {150u puts Ron near 4 ohm, about a quarter of R1 plus Ron} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
+T {low-range input damping, on when RNG is low} 260 -240 0 0 0.2 0.2 {}
+T {The switch's off capacitance across R2 gives the base a negative real part in the low range,} 260 -140 0 0 0.2 0.2 {}
+T {so M2 puts 58 ohm and 16 fF on the base there. Off in the high range, it adds only capacitance.} 260 -120 0 0 0.2 0.2 {}
 T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
 T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
-T {1.5k output loss for K and mu} 1240 -520 0 0 0.2 0.2 {}
+T {460 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}
 T {0.5 pF DC block} 1240 -370 0 0 0.2 0.2 {}
-T {MOS junction areas are computed by the kit from w and ng} 560 -60 0 0 0.2 0.2 {}

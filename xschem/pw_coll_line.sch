@@ -52,18 +52,24 @@ C {devices/lab_pin.sym} 920 -350 0 0 {name=l24 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -410 0 0 {name=l25 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l26 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 40 -300 0 0 {name=RT1 w=12e-6 l=30.3e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -330 0 0 {name=l27 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 40 -270 0 0 {name=l28 sig_type=std_logic lab=TMID}
-C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RT2 w=18e-6 l=1.64e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -210 0 0 {name=l29 sig_type=std_logic lab=TMID}
-C {devices/lab_pin.sym} 40 -150 0 0 {name=l30 sig_type=std_logic lab=VCS}
 C {sg13g2_pr/cap_cmim.sym} 200 -180 0 0 {name=CBY model=cap_cmim w=65e-6 l=65e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -210 0 0 {name=l31 sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=CO model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l33 sig_type=std_logic lab=LOAD}
 C {devices/lab_pin.sym} 1400 -350 0 0 {name=l34 sig_type=std_logic lab=OUT}
-T {carries the 18 mA of the cells at 2.0 mA/um (rsil) and 1.2 mA/um (rppd)} 80 -350 0 0 0.2 0.2 {}
+T {carries the 18 mA of the cells at 1 mA/um} 80 -350 0 0 0.2 0.2 {}
 T {pads match the base section L*C with the cell output and feed} 200 -300 0 0 0.2 0.2 {}
 T {output DC block} 1440 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 -420 0 0 {name=RT1 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -450 0 0 {name=lt1 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 40 -390 0 0 {name=lt2 sig_type=std_logic lab=TM1}
+C {sg13g2_pr/rppd.sym} 40 -300 0 0 {name=RT2 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -330 0 0 {name=lt3 sig_type=std_logic lab=TM1}
+C {devices/lab_pin.sym} 40 -270 0 0 {name=lt4 sig_type=std_logic lab=TM2}
+C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RT3 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -210 0 0 {name=lt5 sig_type=std_logic lab=TM2}
+C {devices/lab_pin.sym} 40 -150 0 0 {name=lt6 sig_type=std_logic lab=TM3}
+C {sg13g2_pr/rppd.sym} 40 -60 0 0 {name=RT4 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -90 0 0 {name=lt7 sig_type=std_logic lab=TM3}
+C {devices/lab_pin.sym} 40 -30 0 0 {name=lt8 sig_type=std_logic lab=VCS}
