@@ -36,6 +36,9 @@ let icc = 0
 op
 let icc = -i(vcc)*1000
 set i_hi_ma = "$&icc"
+
+* cell nodes through the array's ports, which keep their names once the array is extracted
+wrdata op_hi.txt v(xdut.c1) v(xdut.m1) v(xdut.e1) v(xdut.c2) v(xdut.m2) v(xdut.e2) v(xdut.c3) v(xdut.m3) v(xdut.e3) v(xdut.c4) v(xdut.m4) v(xdut.e4) v(xdut.c5) v(xdut.m5) v(xdut.e5) v(xdut.c6) v(xdut.m6) v(xdut.e6)
 sp dec 40 1e9 100e9
 wrdata sp_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
 
@@ -45,6 +48,7 @@ let icc = 0
 op
 let icc = -i(vcc)*1000
 set i_lo_ma = "$&icc"
+wrdata op_lo.txt v(xdut.c1) v(xdut.m1) v(xdut.e1) v(xdut.c2) v(xdut.m2) v(xdut.e2) v(xdut.c3) v(xdut.m3) v(xdut.e3) v(xdut.c4) v(xdut.m4) v(xdut.e4) v(xdut.c5) v(xdut.m5) v(xdut.e5) v(xdut.c6) v(xdut.m6) v(xdut.e6)
 sp dec 40 1e9 100e9
 wrdata sp_lo.txt s_1_1 s_2_1 s_1_2 s_2_2
 

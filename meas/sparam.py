@@ -8,6 +8,7 @@ import numpy as np
 import rf
 
 RANGES = ("hi", "lo")
+CELLS = range(1, 7)
 
 
 def in_band(freq, start, stop):
@@ -15,6 +16,33 @@ def in_band(freq, start, stop):
     if freq[0] > start * (1 + 1e-6) or freq[-1] < stop * (1 - 1e-6):
         raise rf.MeasureError(f"the sweep does not cover {start / 1e9:g} to {stop / 1e9:g} GHz")
     return (freq >= start * (1 - 1e-6)) & (freq <= stop * (1 + 1e-6))
+
+
+def cell_voltages(path):
+    """Collector, middle and emitter voltage of every cell, from one operating point."""
+    _, vectors = rf.read_wrdata(path)
+    lowered = {name.lower(): values for name, values in vectors.items()}
+    voltages = {}
+    for cell in CELLS:
+        for node in ("c", "m", "e"):
+            name = f"v(xdut.{node}{cell})"
+            if name not in lowered:
+                raise rf.MeasureError(f"{path}: no column {name}")
+            values = lowered[name]
+            if np.iscomplexobj(values) or len(values) != 1:
+                raise rf.MeasureError(f"{path}: {name} is not one operating-point value")
+            voltages[node, cell] = float(values[0])
+    return voltages
+
+
+def vce_split(operating_points):
+    """Largest upper-HBT Vce and smallest lower-HBT Vce over every cell and operating point."""
+    upper, lower = [], []
+    for voltages in operating_points:
+        for cell in CELLS:
+            upper.append(voltages["c", cell] - voltages["m", cell])
+            lower.append(voltages["m", cell] - voltages["e", cell])
+    return max(upper), min(lower)
 
 
 def measure(folder):
@@ -50,6 +78,10 @@ def measure(folder):
     # largest minus smallest gain over the band
     for name, network in networks.items():
         figures[f"flat_{name}_db"] = rf.flatness_db(network, 2e9, 35e9)
+
+    # Vce split of the cells at both operating points
+    ops = [cell_voltages(os.path.join(folder, f"op_{name}.txt")) for name in RANGES]
+    figures["vce_upper_max_v"], figures["vce_lower_min_v"] = vce_split(ops)
 
     # port 2 seen as port 1
     for name, network in networks.items():

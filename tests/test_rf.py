@@ -105,6 +105,17 @@ def test_upper_edge_and_lower_bound():
     assert not reached and edge == freq[-1]
 
 
+def test_flatness_includes_both_band_ends():
+    freq = np.array([1e9, 2e9, 5e9, 20e9, 30e9, 40e9])
+    gain_db = np.array([-9.0, 0.0, 0.5, 1.2, 0.0, -8.0])
+    two_port = network(freq, 0.1, 10 ** (gain_db / 20), 0.01, 0.1)
+    # 35 GHz interpolates to -4 dB between 30 and 40 GHz, so the band spans 1.2 to -4 dB
+    assert rf.flatness_db(two_port, 2e9, 35e9) == pytest.approx(5.2)
+    assert rf.flatness_db(two_port, 5e9, 25e9) == pytest.approx(1.2 - 0.5)
+    with pytest.raises(rf.MeasureError, match="not inside the sweep"):
+        rf.flatness_db(two_port, 2e9, 45e9)
+
+
 def test_worst_s11_stays_in_band():
     freq = np.linspace(1e9, 50e9, 50)
     s11 = np.where(freq < 2e9, 0.9, np.where(freq > 35e9, 0.8, 0.1))

@@ -36,7 +36,22 @@ def reference_stability(freq, s11, s21, s12, s22):
     return np.min(two_port.stability), np.min(mu)
 
 
-def write_pair(folder, hi=None, lo=None, freq=FREQ):
+def cell_nodes(collector=2.0, middle=1.0, emitter=0.1, **changes):
+    """Node voltages of the six cells; changes such as m3=0.9 move one node."""
+    voltages = {}
+    for cell in range(1, 7):
+        voltages[f"c{cell}"], voltages[f"m{cell}"], voltages[f"e{cell}"] = collector, middle, emitter
+    voltages.update(changes)
+    return voltages
+
+
+def write_op(path, voltages):
+    write_wrdata(path, "index", [0.0], [(f"v(xdut.{node})", [value]) for node, value in voltages.items()])
+
+
+def write_pair(folder, hi=None, lo=None, freq=FREQ, op_hi=None, op_lo=None):
+    write_op(folder / "op_hi.txt", op_hi or cell_nodes())
+    write_op(folder / "op_lo.txt", op_lo or cell_nodes())
     hi = dict(dict(s11=rising(freq), s21=butterworth(freq, 10, 40e9), s12=0.02, s22=0.5 * falling(freq)), **(hi or {}))
     lo = dict(dict(s11=falling(freq), s21=butterworth(freq, 4, 45e9), s12=0.05, s22=0.5 * rising(freq)), **(lo or {}))
     write_two_port(folder / "sp_hi.txt", freq, hi["s11"], hi["s21"], hi["s12"], hi["s22"])
@@ -49,13 +64,60 @@ def test_known_two_ports(tmp_path):
     result = sparam.measure(str(tmp_path))
     assert list(result) == ["s21_hi_db", "s21_lo_db", "bw_hi_ghz", "bw_lo_ghz", "s11_hi_db", "s11_lo_db",
                             "k_min", "mu_min", "s21_hi_2g_db", "s21_hi_35g_db", "s21_lo_2g_db",
-                            "s21_lo_35g_db", "s22_hi_db", "s22_lo_db"]
+                            "s21_lo_35g_db", "flat_hi_db", "flat_lo_db", "vce_upper_max_v", "vce_lower_min_v",
+                            "s22_hi_db", "s22_lo_db"]
     assert result["s21_hi_db"] == pytest.approx(10 - 10 * math.log10(1 + (10 / 40) ** 4), abs=1e-6)
     assert result["s21_lo_db"] == pytest.approx(4 - 10 * math.log10(1 + (10 / 45) ** 4), abs=1e-6)
     assert result["bw_hi_ghz"] == pytest.approx(edge(40e9) / 1e9, abs=0.05)
     assert result["bw_lo_ghz"] == pytest.approx(edge(45e9) / 1e9, abs=0.05)
     assert result["s21_hi_2g_db"] == pytest.approx(10 - 10 * math.log10(1 + (2 / 40) ** 4), abs=1e-6)
     assert result["s21_lo_35g_db"] == pytest.approx(4 - 10 * math.log10(1 + (35 / 45) ** 4), abs=1e-6)
+    # a falling response is flat to within its drop from 2 to 35 GHz
+    assert result["flat_hi_db"] == pytest.approx(10 * math.log10((1 + (35 / 40) ** 4) / (1 + (2 / 40) ** 4)), abs=1e-6)
+    assert result["flat_lo_db"] == pytest.approx(10 * math.log10((1 + (35 / 45) ** 4) / (1 + (2 / 45) ** 4)), abs=1e-6)
+    assert result["vce_upper_max_v"] == pytest.approx(1.0)
+    assert result["vce_lower_min_v"] == pytest.approx(0.9)
+
+
+def bump(freq, peak_db, centre):
+    # gain in dB of 1 dB at both ends of the band and peak_db at the centre, with a 3 dB dip at 60 GHz
+    gain = 1 + (peak_db - 1) * np.exp(-((freq - centre) / 4e9) ** 2) - 3 * np.exp(-((freq - 60e9) / 3e9) ** 2)
+    return 10 ** (gain / 20) + 0j
+
+
+@pytest.mark.parametrize("peak_hi, peak_lo", [(2.5, 1.7), (1.7, 2.5)])
+def test_flatness_takes_the_peak_inside_the_band(tmp_path, peak_hi, peak_lo):
+    write_pair(tmp_path, hi=dict(s21=bump(FREQ, peak_hi, 12e9)), lo=dict(s21=bump(FREQ, peak_lo, 20e9)))
+    result = sparam.measure(str(tmp_path))
+    assert result["flat_hi_db"] == pytest.approx(peak_hi - 1, abs=2e-3)
+    assert result["flat_lo_db"] == pytest.approx(peak_lo - 1, abs=2e-3)
+
+
+def test_flatness_counts_a_dip_at_the_band_edge(tmp_path):
+    # falls 0.8 dB from 30 GHz to 35 GHz, then 10 dB more above it
+    gain = np.where(FREQ <= 30e9, 0.0, -0.16 * (FREQ - 30e9) / 1e9)
+    gain = np.where(FREQ > 35e9, -10.0, gain)
+    write_pair(tmp_path, hi=dict(s21=10 ** (gain / 20) + 0j))
+    assert sparam.measure(str(tmp_path))["flat_hi_db"] == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("upper_range", ["hi", "lo"])
+def test_vce_split_takes_the_worst_cell_of_either_range(tmp_path, upper_range):
+    # one range holds the largest upper Vce (cell 3), the other the smallest lower Vce (cell 5)
+    high_upper = cell_nodes(m3=0.7)
+    low_lower = cell_nodes(e5=0.6)
+    write_pair(tmp_path, op_hi=high_upper if upper_range == "hi" else low_lower,
+               op_lo=low_lower if upper_range == "hi" else high_upper)
+    result = sparam.measure(str(tmp_path))
+    assert result["vce_upper_max_v"] == pytest.approx(1.3)
+    assert result["vce_lower_min_v"] == pytest.approx(0.4)
+
+
+def test_vce_split_keeps_its_sign(tmp_path):
+    # collector under the middle node gives a negative upper Vce, never its magnitude
+    write_pair(tmp_path, op_hi=cell_nodes(collector=0.9), op_lo=cell_nodes(collector=0.8))
+    result = sparam.measure(str(tmp_path))
+    assert result["vce_upper_max_v"] == pytest.approx(-0.1)
 
 
 def test_worst_match_at_either_end(tmp_path):
@@ -127,6 +189,33 @@ def test_garbled_field(tmp_path, monkeypatch, capsys, text, message):
     write_pair(tmp_path)
     replace_field(tmp_path / "sp_hi.txt", 40, 3, text)
     fails(tmp_path, monkeypatch, capsys, message)
+
+
+def test_missing_operating_point(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    (tmp_path / "op_lo.txt").unlink()
+    fails(tmp_path, monkeypatch, capsys, "op_lo.txt: no such data file")
+
+
+def test_missing_cell_node(tmp_path, monkeypatch, capsys):
+    voltages = cell_nodes()
+    del voltages["m4"]
+    write_pair(tmp_path, op_hi=voltages)
+    fails(tmp_path, monkeypatch, capsys, "no column v(xdut.m4)")
+
+
+def test_garbled_operating_point(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    replace_field(tmp_path / "op_hi.txt", 0, 5, "0.7.1")
+    fails(tmp_path, monkeypatch, capsys, "not a number")
+
+
+def test_operating_point_from_an_ac_plot(tmp_path, monkeypatch, capsys):
+    # a failed op leaves the sp plot current, whose node vectors are complex sweeps
+    write_pair(tmp_path)
+    write_wrdata(tmp_path / "op_lo.txt", "frequency", [1e9, 2e9],
+                 [(f"v(xdut.{node})", np.array([1 + 1j, 1 - 1j])) for node in cell_nodes()])
+    fails(tmp_path, monkeypatch, capsys, "is not one operating-point value")
 
 
 def test_wrong_columns(tmp_path, monkeypatch, capsys):
