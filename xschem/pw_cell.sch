@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 420 -350 0 1 {name=l8 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=4.9e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l14 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -66,7 +66,7 @@ T {Nx=3 cascode} 460 -540 0 0 0.2 0.2 {}
 T {Nx=4 lowers re and hi-injection} 460 -390 0 0 0.2 0.2 {}
 T {no base resistor, so the far cells keep their drive at 35 GHz} 460 -300 0 0 0.2 0.2 {}
 T {7 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
-T {40.8 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
+T {41.2 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
 T {150u puts Ron near 4 ohm, about a quarter of R1 plus Ron} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
 T {low-range input damping, on when RNG is low} 260 -240 0 0 0.2 0.2 {}
