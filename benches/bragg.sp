@@ -15,7 +15,8 @@ cblk blk in 100p
 vbb vbb 0 dc 0.95
 vcc line 0 dc {min(2.5, vdd - 1.1)}
 vcas vcas 0 dc {0.5*min(2.5, vdd - 1.1) + 0.65}
-vrng rng 0 dc {vddl}
+* range switch gate at the 1.2 V level made from VCC
+vrng rng 0 dc 1.2
 rc1 c1 line 1m
 rc2 c2 line 1m
 rc3 c3 line 1m

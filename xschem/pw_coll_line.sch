@@ -34,22 +34,22 @@ C {devices/lab_pin.sym} 1040 -500 0 1 {name=l12 sig_type=std_logic lab=T6}
 C {pw_line_ind.sym} 1160 -500 0 0 {name=L7 spiceprefix=X l=115p}
 C {devices/lab_pin.sym} 1120 -500 0 0 {name=l13 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} 1200 -500 0 1 {name=l14 sig_type=std_logic lab=LOAD}
-C {sg13g2_pr/cap_cmim.sym} 280 -380 0 0 {name=CP1 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -380 0 0 {name=CP1 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -410 0 0 {name=l15 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 440 -380 0 0 {name=CP2 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -380 0 0 {name=CP2 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -410 0 0 {name=l17 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 440 -350 0 0 {name=l18 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CP3 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=CP3 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -410 0 0 {name=l19 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 600 -350 0 0 {name=l20 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 760 -380 0 0 {name=CP4 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -380 0 0 {name=CP4 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -410 0 0 {name=l21 sig_type=std_logic lab=T4}
 C {devices/lab_pin.sym} 760 -350 0 0 {name=l22 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=CP5 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=CP5 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -410 0 0 {name=l23 sig_type=std_logic lab=T5}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=7.23e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -380 0 0 {name=CP6 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -410 0 0 {name=l25 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l26 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 200 -180 0 0 {name=CBY model=cap_cmim w=65e-6 l=65e-6 m=2 spiceprefix=X}
