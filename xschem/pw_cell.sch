@@ -67,7 +67,7 @@ T {Nx=4 lowers re and hi-injection} 460 -390 0 0 0.2 0.2 {}
 T {no base resistor, so the far cells keep their drive at 35 GHz} 460 -300 0 0 0.2 0.2 {}
 T {7 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
 T {41.2 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
-T {150u puts Ron near 4 ohm, about a quarter of R1 plus Ron} 860 -200 0 0 0.2 0.2 {}
+T {150u puts Ron near 4 ohm with 1.2 V on the gate} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
 T {low-range input damping, on when RNG is low} 260 -240 0 0 0.2 0.2 {}
 T {The switch's off capacitance across R2 gives the base a negative real part in the low range,} 260 -140 0 0 0.2 0.2 {}
