@@ -57,19 +57,18 @@ C {devices/lab_pin.sym} 1560 -210 0 0 {name=l31 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1560 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
 T {half sections at both ends} 200 -570 0 0 0.2 0.2 {}
 T {pads bring each tap to 90 fF with the cell and its feed} 200 -300 0 0 0.2 0.2 {}
-T {47 ohm of short rppd, whose head resistance holds it within 6% over the corners} 1440 -350 0 0 0.2 0.2 {}
+T {50 ohm of short rppd, whose head resistance holds it within 6% over the corners} 1440 -350 0 0 0.2 0.2 {}
 T {No rsil: its corner moves the same way as rppd and the lines move the other way.} 1440 -330 0 0 0.2 0.2 {}
-T {same sizes as the collector termination so both track} 1440 -310 0 0 0.2 0.2 {}
 T {bias enters through the termination} 1600 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=RT1 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=RT1 w=18e-6 l=0.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -450 0 0 {name=lt1 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 1400 -390 0 0 {name=lt2 sig_type=std_logic lab=TM1}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RT2 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RT2 w=18e-6 l=0.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -330 0 0 {name=lt3 sig_type=std_logic lab=TM1}
 C {devices/lab_pin.sym} 1400 -270 0 0 {name=lt4 sig_type=std_logic lab=TM2}
-C {sg13g2_pr/rppd.sym} 1400 -180 0 0 {name=RT3 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -180 0 0 {name=RT3 w=18e-6 l=0.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -210 0 0 {name=lt5 sig_type=std_logic lab=TM2}
 C {devices/lab_pin.sym} 1400 -150 0 0 {name=lt6 sig_type=std_logic lab=TM3}
-C {sg13g2_pr/rppd.sym} 1400 -60 0 0 {name=RT4 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -60 0 0 {name=RT4 w=18e-6 l=0.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -90 0 0 {name=lt7 sig_type=std_logic lab=TM3}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=lt8 sig_type=std_logic lab=VBB}

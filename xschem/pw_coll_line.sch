@@ -58,18 +58,19 @@ C {devices/lab_pin.sym} 200 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=CO model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l33 sig_type=std_logic lab=LOAD}
 C {devices/lab_pin.sym} 1400 -350 0 0 {name=l34 sig_type=std_logic lab=OUT}
-T {carries the 18 mA of the cells at 1 mA/um} 80 -350 0 0 0.2 0.2 {}
+T {44 ohm of short rppd, carrying the 18 mA of the cells at 1 mA/um} 80 -370 0 0 0.2 0.2 {}
+T {Below the base termination, so the 2 GHz lift at slow_hot stays small} 80 -350 0 0 0.2 0.2 {}
 T {pads match the base section L*C with the cell output and feed} 200 -300 0 0 0.2 0.2 {}
 T {output DC block} 1440 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 -420 0 0 {name=RT1 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -420 0 0 {name=RT1 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=lt1 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 40 -390 0 0 {name=lt2 sig_type=std_logic lab=TM1}
-C {sg13g2_pr/rppd.sym} 40 -300 0 0 {name=RT2 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -300 0 0 {name=RT2 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -330 0 0 {name=lt3 sig_type=std_logic lab=TM1}
 C {devices/lab_pin.sym} 40 -270 0 0 {name=lt4 sig_type=std_logic lab=TM2}
-C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RT3 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RT3 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -210 0 0 {name=lt5 sig_type=std_logic lab=TM2}
 C {devices/lab_pin.sym} 40 -150 0 0 {name=lt6 sig_type=std_logic lab=TM3}
-C {sg13g2_pr/rppd.sym} 40 -60 0 0 {name=RT4 w=18e-6 l=0.55e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -60 0 0 {name=RT4 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -90 0 0 {name=lt7 sig_type=std_logic lab=TM3}
 C {devices/lab_pin.sym} 40 -30 0 0 {name=lt8 sig_type=std_logic lab=VCS}
