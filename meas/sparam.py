@@ -1,4 +1,4 @@
-"""S-parameter figures of both gain ranges, from sp_hi.txt and sp_lo.txt."""
+"""S-parameter figures of both gain ranges from sp_hi.txt and sp_lo.txt, and the cells' Vce split from op_hi.txt and op_lo.txt."""
 
 import os
 import sys
@@ -80,8 +80,8 @@ def measure(folder):
         figures[f"flat_{name}_db"] = rf.flatness_db(network, 2e9, 35e9)
 
     # Vce split of the cells at both operating points
-    ops = [cell_voltages(os.path.join(folder, f"op_{name}.txt")) for name in RANGES]
-    figures["vce_upper_max_v"], figures["vce_lower_min_v"] = vce_split(ops)
+    operating_points = [cell_voltages(os.path.join(folder, f"op_{name}.txt")) for name in RANGES]
+    figures["vce_upper_max_v"], figures["vce_lower_min_v"] = vce_split(operating_points)
 
     # port 2 seen as port 1
     for name, network in networks.items():
