@@ -12,10 +12,10 @@ LEAVES := $(basename $(notdir $(wildcard xschem/pw_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := inductor bragg cell sparam compression function headroom bias noise
 
-.PHONY: all netlist sim test deps pytest signoff pending clean
+.PHONY: all netlist layout layout-png sim test deps pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -26,6 +26,28 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# gain array layout: the kit's npn13G2 PCells from KLayout, the rest from Magic's generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_NX := $(shell sed -n 's/^set \(input\|cascode\)_nx \([0-9]*\).*/\2/p' layout/pw_array.tcl | sort -un | paste -sd, -)
+
+layout: build/layout/pw_array.gds
+
+build/layout/npn13g2.gds: layout/npn13g2.py layout/pw_array.tcl
+	@mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -b -r layout/npn13g2.py \
+	  -rd output=$@ -rd nx=$(ARRAY_NX)
+
+# Magic ignores a failed script and waits for input, so the script is caught and stdin closed.
+build/layout/pw_array.gds: layout/pw_array.tcl layout/extblock.py build/layout/npn13g2.gds
+	@rm -f build/layout/pw_array_magic.gds build/layout/*.mag
+	@printf '%s\n' 'set npn_gds npn13g2.gds' 'set gds_out pw_array_magic.gds' \
+	  'if {[catch {source ../../layout/pw_array.tcl} problem]} {puts "pw_array.tcl failed: $$problem"}' \
+	  'quit -noprompt' > build/layout/run.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) run.tcl < /dev/null > magic.log 2>&1
+	@if grep -q 'pw_array.tcl failed' build/layout/magic.log || [ ! -s build/layout/pw_array_magic.gds ]; then \
+	  grep 'pw_array.tcl failed' build/layout/magic.log; echo "Magic wrote no pw_array GDS"; exit 1; fi
+	$(PYTHON) layout/extblock.py build/layout/pw_array_magic.gds $@ --top pw_array
 
 sim: netlist
 	@for bench in $(BENCHES); do \

@@ -8,21 +8,4 @@ x3 B3 C3 M3 E3 VCAS RNG GND pw_cell
 x4 B4 C4 M4 E4 VCAS RNG GND pw_cell
 x5 B5 C5 M5 E5 VCAS RNG GND pw_cell
 x6 B6 C6 M6 E6 VCAS RNG GND pw_cell
-
-* wire-load estimate, base feeds (via stack under the base-line landing)
-* Drop these once the extracted array replaces this netlist.
-cwb1 B1 GND 2f
-cwb2 B2 GND 2f
-cwb3 B3 GND 2f
-cwb4 B4 GND 2f
-cwb5 B5 GND 2f
-cwb6 B6 GND 2f
-
-* wire-load estimate, collector feeds
-cwc1 C1 GND 3f
-cwc2 C2 GND 3f
-cwc3 C3 GND 3f
-cwc4 C4 GND 3f
-cwc5 C5 GND 3f
-cwc6 C6 GND 3f
 .ends pw_array

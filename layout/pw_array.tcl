@@ -1,0 +1,256 @@
+# pocketwave gain array: six pw_cell copies in one row, drawn for Magic with the ihp-sg13g2 technology.
+# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/pw_array.tcl, with npn_gds and gds_out set by
+# the caller's Tcl (see the Makefile).
+
+# device sizes (pw_cell)
+set input_nx 4
+set cascode_nx 3
+set rb_w 2.86
+set rb_l 0.5
+set r1_w 18
+set r1_l 0.5
+set r1_m 2
+set r2_w 3.6
+set r2_l 0.5
+set switch_w 50
+set switch_l 0.13
+set switch_ng 10
+set rg_w 0.5
+set rg_l 20
+set rd_w 20
+set rd_l 0.5
+set rd_m 5
+set cb_side 45
+set rs_w 1
+set rs_l 5.5
+set cs_side 18
+
+# A 5 um wide TopMetal2 strip has about 230 pH over 250 um (straight-bar formula, return path far away),
+# so a drawn base or collector line section would span 250 um. The inductors are lumped models outside
+# this core, but the cells keep that pitch so their feeds are as long as on a drawn line.
+set pitch 250
+set cells 6
+
+# strap rows (y, um), Metal4
+set gnd_strap {0 8}
+set rng_strap {10 12}
+set vcas_strap {14 16}
+
+# rppd rows repeat every 1.88 um when m > 1
+set res_row 1.88
+
+set contacts {}
+
+proc rect {layer x1 y1 x2 y2} {
+    global ox
+    box [expr {$ox + $x1}]um ${y1}um [expr {$ox + $x2}]um ${y2}um
+    paint $layer
+}
+
+# Contacts are painted last, because metal painted over a contact in the same cell would replace it.
+proc cut {layer x1 y1 x2 y2} {
+    global ox contacts
+    lappend contacts [list $layer [expr {$ox + $x1}] $y1 [expr {$ox + $x2}] $y2]
+}
+
+proc tag {name layer x y} {
+    global ox
+    box [expr {$ox + $x}]um ${y}um [expr {$ox + $x}]um ${y}um
+    label $name c $layer
+}
+
+proc place {generator name x y args} {
+    global ox
+    box [expr {$ox + $x}]um ${y}um [expr {$ox + $x}]um ${y}um
+    magic::gencell $generator $name {*}$args
+}
+
+# the kit's npn, with its own origin at (x, y)
+proc npn {cellname name x y} {
+    global ox
+    box [expr {$ox + $x}]um ${y}um [expr {$ox + $x}]um ${y}um
+    getcell $cellname child 0 0
+    identify $name
+}
+
+# via stack from Metal1 up to Metal5, TopMetal1 or TopMetal2, centred on (x, y)
+proc stack {x y top} {
+    set half 1.3
+    set inner 0.95
+    foreach layer {m1 m2 m3 m4 m5} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    foreach layer {via1 via2 via3 via4} {
+        cut $layer [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+    }
+    if {$top >= 6} {
+        rect m6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+        cut via5 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+    }
+    if {$top >= 7} {
+        cut via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
+}
+
+# TopMetal2 landing pad, the port of a line tap
+proc landing {name x y} {
+    rect m7 [expr {$x - 3}] [expr {$y - 3}] [expr {$x + 3}] [expr {$y + 3}]
+    tag $name m7 $x $y
+}
+
+# via2 on the end of each terminal bar of an m > 1 rppd: rows 0 (R2 side) or 1 (R1 side)
+proc bar_cuts {x1 x2 y m side} {
+    global res_row
+    for {set row 0} {$row < $m} {incr row} {
+        set bottom [expr {$y + $row * $res_row + $side * 0.98 + 0.005}]
+        cut via2 $x1 $bottom $x2 [expr {$bottom + 0.37}]
+    }
+}
+
+proc draw_cell {k} {
+    global ox pitch input_nx cascode_nx rb_w rb_l r1_w r1_l r1_m r2_w r2_l switch_w switch_l switch_ng
+    global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_side res_row gnd_strap rng_strap vcas_strap
+    set ox [expr {($k - 1) * $pitch}]
+
+    # cascode-base bypass and its damping resistor
+    place sg13g2::cap_cmim xcb$k 2 24 w $cb_side l $cb_side wmax 75 lmax 75
+    rect m5 10 1 40 24.5
+    cut via4 10.5 1.5 39.5 6.5
+    rect m6 46 44.7 53.9 47.9
+    stack 52.3 46.3 6
+    place sg13g2::rppd xrd$k 56 24 w $rd_w l $rd_l m $rd_m b 0 bar 0 guard 0
+    set rd_top [expr {24 + ($rd_m - 1) * $res_row + 1.355}]
+    rect m3 56.2 24.005 56.57 47.6
+    rect m3 53.3 45.0 56.57 47.6
+    bar_cuts 56.2 56.57 24 $rd_m 0
+    rect m3 75.43 24 75.8 $rd_top
+    rect m3 75.2 14 76.0 24.2
+    bar_cuts 75.43 75.8 24 $rd_m 1
+    cut via3 75.2 14.2 76.0 15.8
+
+    # input HBT, base resistor and the base feed under the B landing
+    set centre 92.775
+    npn npn13G2_nx$input_nx xq1_$k 90 44
+    set rb_x [expr {$centre - $rb_w / 2.0}]
+    place sg13g2::rppd xrb$k $rb_x 37.6 w $rb_w l $rb_l b 0 bar 0 guard 0
+    rect m1 92.2 38.6 93.35 42.98
+    rect m1 91.475 34.4 94.075 37.935
+    rect m2 91.475 34.4 94.075 37.975
+    stack $centre 35.7 7
+    landing B$k $centre 35.7
+
+    # cascode HBT and the middle node
+    set q2_x [expr {$centre - 1.85 * ($cascode_nx - 1) / 2.0}]
+    npn npn13G2_nx$cascode_nx xq2_$k $q2_x 54
+    rect m1 89.075 45.02 90.3 49.5
+    rect m1 84.0 48.3 90.3 49.5
+    rect m2 84.0 48.3 85.2 54.77
+    rect m2 84.0 53.215 90.5 54.77
+    cut via1 84.0 48.3 85.2 49.5
+    tag M$k m2 84.6 51
+
+    # cascode base to the VCAS strap
+    rect m1 80.0 52.74 90.0 52.98
+    rect m1 80.0 52.0 81.2 53.2
+    cut via1 80.0 52.0 81.2 53.2
+    cut via2 80.0 52.0 81.2 53.2
+    rect m3 80.0 14.0 81.2 53.2
+    cut via3 80.0 14.2 81.2 15.8
+
+    # collector feed under the C landing, and the collector shunt
+    rect m1 91.475 55.02 94.075 60.6
+    stack $centre 59.3 7
+    landing C$k $centre 59.3
+    place sg13g2::rppd xrs$k 100 58.5 w $rs_w l $rs_l b 0 bar 0 guard 0
+    rect m2 94.0 58.4 100.5 58.9
+    set rs_top [expr {58.5 + $rs_l + 0.485}]
+    rect m2 100.07 $rs_top 100.93 67.0
+    stack 100.5 67.3 6
+    place sg13g2::cap_cmim xcs$k 106 60 w $cs_side l $cs_side
+    rect m6 99.0 65.8 107.0 69.0
+    rect m5 110 1 121 60.5
+    cut via4 110.5 1.5 120.5 6.5
+
+    # emitter to R1
+    rect m2 96.0 43.215 101.2 44.77
+    cut via2 100.0 43.4 101.2 44.6
+    rect m3 100.0 43.4 102.57 44.6
+    place sg13g2::rppd xr1$k 102 41.5 w $r1_w l $r1_l m $r1_m b 0 bar 0 guard 0
+    set r1_top [expr {41.5 + ($r1_m - 1) * $res_row + 1.355}]
+    rect m3 102.2 42.485 102.57 $r1_top
+    bar_cuts 102.2 102.57 41.5 $r1_m 1
+    tag E$k m3 100.6 44.0
+
+    # TAP: R1, R2 and the range switch drain
+    rect m3 119.43 41.505 119.8 43.755
+    bar_cuts 119.43 119.8 41.5 $r1_m 0
+    rect m3 119.2 24.985 120.0 41.6
+    place sg13g2::sg13_lv_nmos xm$k 112.36 28.22 w [expr {double($switch_w) / $switch_ng}] l $switch_l nf $switch_ng \
+        guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
+    rect m2 112.41 29.0 120.0 30.2
+    cut via2 119.2 29.0 120.0 30.2
+    place sg13g2::rppd xr2$k 122.5 24 w $r2_w l $r2_l b 0 bar 0 guard 0
+    rect m3 119.2 24.985 123.3 25.355
+    cut via2 122.7 24.985 123.3 25.355
+
+    # GND: R2, switch source and guard ring
+    rect m3 124.3 1 125.0 24.375
+    cut via2 124.4 24.005 124.97 24.375
+    cut via3 124.3 1.5 125.0 6.5
+    rect m2 108.2 31.6 117.2 32.8
+    rect ptap 109.6 28.0 111.1 34.0
+    rect m1 108.2 31.6 111.1 32.8
+    cut ptapc 109.8 28.3 110.9 33.7
+    cut via1 108.2 31.6 109.4 32.8
+    cut via2 108.2 31.6 109.4 32.8
+    rect m3 108.2 1 109.4 32.8
+    cut via3 108.2 1.5 109.4 6.5
+
+    # switch gate resistor from the RNG strap
+    rect m2 105.0 33.475 117.61 33.765
+    place sg13g2::rppd xrg$k 105 [expr {33.765 - $rg_l - 0.86}] w $rg_w l $rg_l b 0 bar 0 guard 0
+    set rg_bottom [expr {33.765 - $rg_l - 0.86}]
+    rect m2 104.9 11.0 105.6 [expr {$rg_bottom + 0.375}]
+    rect m3 104.9 10.2 105.6 11.9
+    cut via2 104.9 11.0 105.6 11.9
+    cut via3 104.9 10.2 105.6 11.8
+
+    # substrate tie and GND stacks
+    foreach x {60 130} {
+        cut via1 $x 2 [expr {$x + 8}] 6
+        cut via2 $x 2 [expr {$x + 8}] 6
+        cut via3 $x 2 [expr {$x + 8}] 6
+    }
+}
+
+# the kit's npn13G2 cells, kept as read
+gds readonly true
+gds read $npn_gds
+load pw_array -silent
+box 0 0 0 0
+
+for {set k 1} {$k <= $cells} {incr k} {
+    draw_cell $k
+}
+
+# straps along the array
+set ox 0
+set right [expr {($cells - 1) * $pitch + 130}]
+rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
+rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
+rect m4 -2 [lindex $rng_strap 0] $right [lindex $rng_strap 1]
+rect m4 -2 [lindex $vcas_strap 0] $right [lindex $vcas_strap 1]
+rect ptap -1.5 2.5 [expr {$right - 0.5}] 5.5
+cut ptapc -1 3 [expr {$right - 1}] 5
+tag GND m4 0 4
+tag RNG m4 0 11
+tag VCAS m4 0 15
+
+foreach item $contacts {
+    lassign $item layer x1 y1 x2 y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+gds write $gds_out
+quit -noprompt
