@@ -49,6 +49,10 @@ build/layout/pw_array.gds: layout/pw_array.tcl layout/extblock.py build/layout/n
 	  grep 'pw_array.tcl failed' build/layout/magic.log; echo "Magic wrote no pw_array GDS"; exit 1; fi
 	$(PYTHON) layout/extblock.py build/layout/pw_array_magic.gds $@ --top pw_array
 
+# the committed picture of cell 1; rerun after a layout change
+layout-png: build/layout/pw_array.gds
+	$(PYTHON) layout/png.py build/layout/pw_array.gds doc/pw_array.png
+
 sim: netlist
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/pocketwave.toml $$bench --corner tt || exit 1; \
