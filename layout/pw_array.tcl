@@ -1,6 +1,4 @@
-# pocketwave gain array: six pw_cell copies in one row, drawn for Magic with the ihp-sg13g2 technology.
-# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/pw_array.tcl, with npn_gds and gds_out set by
-# the caller's Tcl (see the Makefile).
+# pocketwave gain array for Magic (ihp-sg13g2); the Makefile sets npn_gds and gds_out and sources this file
 
 # device sizes (pw_cell)
 set input_nx 4
@@ -73,28 +71,29 @@ proc npn {cellname name x y} {
     identify $name
 }
 
-# via stack from Metal1 up to Metal5, TopMetal1 or TopMetal2, centred on (x, y)
-proc stack {x y top} {
-    set half 1.3
-    set inner 0.95
+# via stack from Metal1 up to TopMetal1, centred on (x, y)
+proc stack {x y} {
     foreach layer {m1 m2 m3 m4 m5} {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect $layer [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}]
     }
-    foreach layer {via1 via2 via3 via4} {
-        cut $layer [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
-    }
-    if {$top >= 6} {
-        rect m6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
-        cut via5 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
-    }
-    if {$top >= 7} {
-        cut via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect m6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+    foreach layer {via1 via2 via3 via4 via5} {
+        cut $layer [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     }
 }
 
-# TopMetal2 landing pad, the port of a line tap
-proc landing {name x y} {
-    rect m7 [expr {$x - 3}] [expr {$y - 3}] [expr {$x + 3}] [expr {$y + 3}]
+# Feed from a terminal bar straight up to a TopMetal2 landing, the port of a line tap. Every level is
+# kept to the smallest that its via allows, because the feed's capacitance adds to the line section's.
+proc feed {name x y bottom} {
+    set layers {via1 via2 via3 via4}
+    foreach layer [lrange $layers [expr {$bottom - 1}] end] {
+        cut $layer [expr {$x - 0.4}] [expr {$y - 0.31}] [expr {$x + 0.4}] [expr {$y + 0.31}]
+    }
+    rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    cut via5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    cut via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    rect m7 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     tag $name m7 $x $y
 }
 
@@ -117,7 +116,7 @@ proc draw_cell {k} {
     rect m5 10 1 40 24.5
     cut via4 10.5 1.5 39.5 6.5
     rect m6 46 44.7 53.9 47.9
-    stack 52.3 46.3 6
+    stack 52.3 46.3
     place sg13g2::rppd xrd$k 56 24 w $rd_w l $rd_l m $rd_m b 0 bar 0 guard 0
     set rd_top [expr {24 + ($rd_m - 1) * $res_row + 1.355}]
     rect m3 56.2 24.005 56.57 47.6
@@ -129,15 +128,13 @@ proc draw_cell {k} {
     cut via3 75.2 14.2 76.0 15.8
 
     # input HBT, base resistor and the base feed under the B landing
-    set centre 92.775
-    npn npn13G2_nx$input_nx xq1_$k 90 44
+    set q1_x 90
+    set centre [expr {$q1_x + 1.85 * ($input_nx - 1) / 2.0}]
+    npn npn13G2_nx$input_nx xq1_$k $q1_x 44
     set rb_x [expr {$centre - $rb_w / 2.0}]
     place sg13g2::rppd xrb$k $rb_x 37.6 w $rb_w l $rb_l b 0 bar 0 guard 0
-    rect m1 92.2 38.6 93.35 42.98
-    rect m1 91.475 34.4 94.075 37.935
-    rect m2 91.475 34.4 94.075 37.975
-    stack $centre 35.7 7
-    landing B$k $centre 35.7
+    rect m1 [expr {$centre - 0.25}] 38.6 [expr {$centre + 0.25}] 42.98
+    feed B$k $centre 37.79 2
 
     # cascode HBT and the middle node
     set q2_x [expr {$centre - 1.85 * ($cascode_nx - 1) / 2.0}]
@@ -145,12 +142,12 @@ proc draw_cell {k} {
     rect m1 89.075 45.02 90.3 49.5
     rect m1 84.0 48.3 90.3 49.5
     rect m2 84.0 48.3 85.2 54.77
-    rect m2 84.0 53.215 90.5 54.77
+    rect m2 84.0 53.215 [expr {$q2_x - 0.4}] 54.77
     cut via1 84.0 48.3 85.2 49.5
     tag M$k m2 84.6 51
 
     # cascode base to the VCAS strap
-    rect m1 80.0 52.74 90.0 52.98
+    rect m1 80.0 52.74 [expr {$q2_x - 0.4}] 52.98
     rect m1 80.0 52.0 81.2 53.2
     cut via1 80.0 52.0 81.2 53.2
     cut via2 80.0 52.0 81.2 53.2
@@ -158,16 +155,15 @@ proc draw_cell {k} {
     cut via3 80.0 14.2 81.2 15.8
 
     # collector feed under the C landing, and the collector shunt
-    rect m1 91.475 55.02 94.075 60.6
-    stack $centre 59.3 7
-    landing C$k $centre 59.3
-    place sg13g2::rppd xrs$k 100 58.5 w $rs_w l $rs_l b 0 bar 0 guard 0
-    rect m2 94.0 58.4 100.5 58.9
-    set rs_top [expr {58.5 + $rs_l + 0.485}]
-    rect m2 100.07 $rs_top 100.93 67.0
-    stack 100.5 67.3 6
+    feed C$k $centre 55.41 1
+    place sg13g2::rppd xrs$k 100 55.0 w $rs_w l $rs_l b 0 bar 0 guard 0
+    rect m3 [expr {$centre + 0.4}] 55.1 100.93 55.5
+    cut via2 100.07 55.005 100.93 55.375
+    set rs_top [expr {55.0 + $rs_l + 0.485}]
+    rect m2 100.07 $rs_top 100.93 63.0
+    stack 100.5 63.8
     place sg13g2::cap_cmim xcs$k 106 60 w $cs_side l $cs_side
-    rect m6 99.0 65.8 107.0 69.0
+    rect m6 99.0 62.3 107.0 65.3
     rect m5 110 1 121 60.5
     cut via4 110.5 1.5 120.5 6.5
 
