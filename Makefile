@@ -53,7 +53,7 @@ build/layout/pw_array.gds: layout/pw_array.tcl layout/extblock.py build/layout/n
 layout-png: build/layout/pw_array.gds
 	$(PYTHON) layout/png.py build/layout/pw_array.gds doc/pw_array.png
 
-sim: netlist
+sim: netlist layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/pocketwave.toml $$bench --corner tt || exit 1; \
 	done
@@ -61,7 +61,7 @@ sim: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -70,7 +70,7 @@ signoff: netlist
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: deps netlist pytest signoff pending
+test: deps netlist layout pytest signoff pending
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
