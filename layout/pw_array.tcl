@@ -133,7 +133,7 @@ proc draw_cell {k} {
     npn npn13G2_nx$input_nx xq1_$k $q1_x 44
     set rb_x [expr {$centre - $rb_w / 2.0}]
     place sg13g2::rppd xrb$k $rb_x 37.6 w $rb_w l $rb_l b 0 bar 0 guard 0
-    rect m1 [expr {$centre - 0.25}] 38.6 [expr {$centre + 0.25}] 42.98
+    rect m1 [expr {$centre - 0.25}] [expr {37.6 + $rb_l + 0.6}] [expr {$centre + 0.25}] 42.98
     feed B$k $centre 37.79 2
 
     # cascode HBT and the middle node
@@ -156,14 +156,16 @@ proc draw_cell {k} {
 
     # collector feed under the C landing, and the collector shunt
     feed C$k $centre 55.41 1
-    place sg13g2::rppd xrs$k 100 55.0 w $rs_w l $rs_l b 0 bar 0 guard 0
-    rect m3 [expr {$centre + 0.4}] 55.1 100.93 55.5
-    cut via2 100.07 55.005 100.93 55.375
+    set rs_x 102
+    set rs_end [expr {$rs_x + $rs_w}]
+    place sg13g2::rppd xrs$k $rs_x 55.0 w $rs_w l $rs_l b 0 bar 0 guard 0
+    rect m3 [expr {$centre + 0.4}] 55.1 [expr {$rs_end - 0.07}] 55.5
+    cut via2 [expr {$rs_x + 0.07}] 55.005 [expr {$rs_end - 0.07}] 55.375
     set rs_top [expr {55.0 + $rs_l + 0.485}]
-    rect m2 100.07 $rs_top 100.93 63.0
-    stack 100.5 63.8
+    rect m2 [expr {$rs_x + 0.07}] $rs_top [expr {$rs_end - 0.07}] 63.0
+    stack [expr {$rs_x + 0.5}] 63.8
     place sg13g2::cap_cmim xcs$k 106 60 w $cs_side l $cs_side
-    rect m6 99.0 62.3 107.0 65.3
+    rect m6 [expr {$rs_x - 1.0}] 62.3 107.0 65.3
     rect m5 110 1 121 60.5
     cut via4 110.5 1.5 120.5 6.5
 
@@ -178,34 +180,41 @@ proc draw_cell {k} {
     tag E$k m3 100.6 44.0
 
     # TAP: R1, R2 and the range switch drain
-    rect m3 119.43 41.505 119.8 43.755
-    bar_cuts 119.43 119.8 41.5 $r1_m 0
-    rect m3 119.2 24.985 120.0 41.6
-    place sg13g2::sg13_lv_nmos xm$k 112.36 28.22 w [expr {double($switch_w) / $switch_ng}] l $switch_l nf $switch_ng \
+    set tap_x [expr {102 + $r1_w - 0.57}]
+    rect m3 $tap_x 41.505 [expr {$tap_x + 0.37}] [expr {41.5 + ($r1_m - 1) * $res_row + 0.375}]
+    bar_cuts $tap_x [expr {$tap_x + 0.37}] 41.5 $r1_m 0
+    rect m3 [expr {$tap_x - 0.23}] 24.985 [expr {$tap_x + 0.57}] 41.6
+    set finger [expr {double($switch_w) / $switch_ng}]
+    place sg13g2::sg13_lv_nmos xm$k 112.36 28.22 w $finger l $switch_l nf $switch_ng \
         guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
-    rect m2 112.41 29.0 120.0 30.2
-    cut via2 119.2 29.0 120.0 30.2
-    place sg13g2::rppd xr2$k 122.5 24 w $r2_w l $r2_l b 0 bar 0 guard 0
-    rect m3 119.2 24.985 123.3 25.355
-    cut via2 122.7 24.985 123.3 25.355
+    rect m2 112.41 29.0 [expr {$tap_x + 0.57}] 30.2
+    cut via2 [expr {$tap_x - 0.23}] 29.0 [expr {$tap_x + 0.57}] 30.2
+    set r2_x [expr {$tap_x + 3.07}]
+    place sg13g2::rppd xr2$k $r2_x 24 w $r2_w l $r2_l b 0 bar 0 guard 0
+    set r2_tap [expr {24 + $r2_l + 0.485}]
+    rect m3 [expr {$tap_x - 0.23}] $r2_tap [expr {$r2_x + 0.8}] [expr {$r2_tap + 0.37}]
+    cut via2 [expr {$r2_x + 0.2}] $r2_tap [expr {$r2_x + 0.8}] [expr {$r2_tap + 0.37}]
 
-    # GND: R2, switch source and guard ring
-    rect m3 124.3 1 125.0 24.375
-    cut via2 124.4 24.005 124.97 24.375
-    cut via3 124.3 1.5 125.0 6.5
-    rect m2 108.2 31.6 117.2 32.8
-    rect ptap 109.6 28.0 111.1 34.0
-    rect m1 108.2 31.6 111.1 32.8
-    cut ptapc 109.8 28.3 110.9 33.7
-    cut via1 108.2 31.6 109.4 32.8
-    cut via2 108.2 31.6 109.4 32.8
-    rect m3 108.2 1 109.4 32.8
+    # GND: R2, switch source and its substrate tie
+    set r2_end [expr {$r2_x + $r2_w}]
+    rect m3 [expr {$r2_end - 0.77}] 1 [expr {$r2_end - 0.07}] 24.375
+    cut via2 [expr {$r2_end - 0.67}] 24.005 [expr {$r2_end - 0.1}] 24.375
+    cut via3 [expr {$r2_end - 0.77}] 1.5 [expr {$r2_end - 0.07}] 6.5
+    set source [expr {28.22 + $finger - 1.84}]
+    rect m2 108.2 $source [expr {112.36 + 0.51 * ($switch_ng - 1) + 0.25}] [expr {$source + 1.2}]
+    rect ptap 109.6 28.0 111.1 [expr {29.0 + $finger}]
+    rect m1 108.2 $source 111.1 [expr {$source + 1.2}]
+    cut ptapc 109.8 28.3 110.9 [expr {28.7 + $finger}]
+    cut via1 108.2 $source 109.4 [expr {$source + 1.2}]
+    cut via2 108.2 $source 109.4 [expr {$source + 1.2}]
+    rect m3 108.2 1 109.4 [expr {$source + 1.2}]
     cut via3 108.2 1.5 109.4 6.5
 
     # switch gate resistor from the RNG strap
-    rect m2 105.0 33.475 117.61 33.765
-    place sg13g2::rppd xrg$k 105 [expr {33.765 - $rg_l - 0.86}] w $rg_w l $rg_l b 0 bar 0 guard 0
-    set rg_bottom [expr {33.765 - $rg_l - 0.86}]
+    set gate [expr {28.22 + $finger + 0.255}]
+    rect m2 105.0 $gate [expr {112.36 + 0.51 * $switch_ng + 0.15}] [expr {$gate + 0.29}]
+    set rg_bottom [expr {$gate + 0.29 - $rg_l - 0.86}]
+    place sg13g2::rppd xrg$k 105 $rg_bottom w $rg_w l $rg_l b 0 bar 0 guard 0
     rect m2 104.9 11.0 105.6 [expr {$rg_bottom + 0.375}]
     rect m3 104.9 10.2 105.6 11.9
     cut via2 104.9 11.0 105.6 11.9
