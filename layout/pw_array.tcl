@@ -115,17 +115,22 @@ proc draw_cell {k} {
     place sg13g2::cap_cmim xcb$k 2 24 w $cb_side l $cb_side wmax 75 lmax 75
     rect m5 10 1 40 24.5
     cut via4 10.5 1.5 39.5 6.5
-    rect m6 46 44.7 53.9 47.9
-    stack 52.3 46.3
-    place sg13g2::rppd xrd$k 56 24 w $rd_w l $rd_l m $rd_m b 0 bar 0 guard 0
+    set plate [expr {2 + $cb_side + 1.2}]
+    set bypass_x [expr {$plate + 4.1}]
+    set bypass_y [expr {24 + min(22.3, $cb_side / 2.0)}]
+    rect m6 [expr {$plate - 2.2}] [expr {$bypass_y - 1.6}] [expr {$bypass_x + 1.6}] [expr {$bypass_y + 1.6}]
+    stack $bypass_x $bypass_y
+    set rd_x [expr {$plate + 7.8}]
+    set rd_end [expr {$rd_x + $rd_w}]
+    place sg13g2::rppd xrd$k $rd_x 24 w $rd_w l $rd_l m $rd_m b 0 bar 0 guard 0
     set rd_top [expr {24 + ($rd_m - 1) * $res_row + 1.355}]
-    rect m3 56.2 24.005 56.57 47.6
-    rect m3 53.3 45.0 56.57 47.6
-    bar_cuts 56.2 56.57 24 $rd_m 0
-    rect m3 75.43 24 75.8 $rd_top
-    rect m3 75.2 14 76.0 24.2
-    bar_cuts 75.43 75.8 24 $rd_m 1
-    cut via3 75.2 14.2 76.0 15.8
+    rect m3 [expr {$rd_x + 0.2}] 24.005 [expr {$rd_x + 0.57}] [expr {$bypass_y + 1.3}]
+    rect m3 [expr {$bypass_x + 1.0}] [expr {$bypass_y - 1.3}] [expr {$rd_x + 0.57}] [expr {$bypass_y + 1.3}]
+    bar_cuts [expr {$rd_x + 0.2}] [expr {$rd_x + 0.57}] 24 $rd_m 0
+    rect m3 [expr {$rd_end - 0.57}] 24 [expr {$rd_end - 0.2}] $rd_top
+    rect m3 [expr {$rd_end - 0.8}] 14 $rd_end 24.2
+    bar_cuts [expr {$rd_end - 0.57}] [expr {$rd_end - 0.2}] 24 $rd_m 1
+    cut via3 [expr {$rd_end - 0.8}] 14.2 $rd_end 15.8
 
     # input HBT, base resistor and the base feed under the B landing
     set q1_x 90
