@@ -3,7 +3,7 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
