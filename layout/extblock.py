@@ -11,6 +11,9 @@ EXTBLOCK = (111, 0)
 ACROSS_UM = 0.2
 ALONG_UM = 0.61
 
+# half the smallest EXTBlock space (EXTB.b is 0.31 um)
+GAP_UM = 0.16
+
 
 def mark(layout, top):
     """Draw EXTBlock in top over each PolyRes body below it; returns the number of bodies."""
@@ -19,7 +22,11 @@ def mark(layout, top):
         return 0
     bodies = db.Region(top.begin_shapes_rec(polyres)).merged()
     across, along = round(ACROSS_UM / layout.dbu), round(ALONG_UM / layout.dbu)
-    marker = bodies.sized(across, along).merged()
+    marker = bodies.sized(across, along, 2).merged()
+
+    # Stacked rows of an m > 1 resistor lie closer than EXTB.b allows, so their markers are joined.
+    gap = round(GAP_UM / layout.dbu)
+    marker = marker.sized(gap).sized(-gap).merged()
     top.shapes(layout.layer(*EXTBLOCK)).insert(marker)
     return bodies.count()
 

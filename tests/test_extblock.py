@@ -51,6 +51,13 @@ def test_every_body_is_counted(tmp_path):
     assert extblock.mark(layout, layout.cell("pw_array")) == 2
 
 
+def test_stacked_rows_share_one_marker(tmp_path):
+    resistor_layout(tmp_path / "in.gds", [(0, 0, 18, 0.5), (0, 1.88, 18, 2.38), (0, 8, 18, 8.5)])
+    assert run(tmp_path / "in.gds", tmp_path / "out.gds").returncode == 0
+    assert extblock_boxes(tmp_path / "out.gds") == [pytest.approx((9.8, -0.61, 28.2, 2.99)),
+                                                    pytest.approx((9.8, 7.39, 28.2, 9.11))]
+
+
 def test_layout_without_rppd_fails(tmp_path):
     resistor_layout(tmp_path / "in.gds", [])
     result = run(tmp_path / "in.gds", tmp_path / "out.gds")
