@@ -245,7 +245,8 @@ for {set k 1} {$k <= $cells} {incr k} {
 
 # straps along the array
 set ox 0
-set right [expr {($cells - 1) * $pitch + 130}]
+set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 3.2)}]
+set right [expr {($cells - 1) * $pitch + $cell_width}]
 rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $rng_strap 0] $right [lindex $rng_strap 1]
