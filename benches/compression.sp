@@ -28,7 +28,8 @@ rrange rangedrive range 200
 * operating-point hints, since each sweep starts from a DC solve with the supplies on
 .include benches/hints.spice
 
-.options method=gear reltol=1e-4
+* KLU factors the extracted array about four times faster than the default solver
+.options method=gear reltol=1e-4 klu
 .save v(emf) v(out) i(vcc)
 
 .control
