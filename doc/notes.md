@@ -43,3 +43,36 @@ gmin and source stepping found no operating point of the whole amplifier at tt, 
 ## The phase margin came out 360 degrees high
 
 The first bias bench run at tt printed 436 degrees for the replica loop. The loop gain has a steep notch below its crossing, where numpy's unwrap lands a whole turn off. The margin is now folded into -180 to 180 degrees, and a test with two notch points checks that.
+
+## The terminations moved against the lines
+
+The rsil plus rppd terminations were 45.96 ohm at tt, 54.6 ohm at slow_hot and 38.8 ohm at fast_cold, while the lines' image impedance moves the other way over the same corners. At 2 GHz the lines are electrically short and the gain follows the termination at about 0.16 dB per ohm, so at slow_hot the 2 GHz reference was lifted and the edge fell to 21.9 GHz. In a copy of the slow_hot sparam run with ideal 47 ohm terminations the edge was 31.5 GHz, and with 42 ohm 36.4 GHz.
+
+Any rsil share made it worse, because rsil moves the same way as rppd at the locked corner pairs. On the final cell, 20% rsil against plain short rppd (both 47 ohm) gave a flatness of 1.92 and 1.70 dB against 1.39 and 1.46 dB at slow_hot and fast_cold, and a slow_hot edge of 47.5 against 49.7 GHz. Short rppd is dominated by its head resistance, which has no process corner, so it moves only about 5% each way. Each termination is now four 18 um rppd in series: 0.6 um long on the base line (50.2 ohm, 53.2 at slow_hot, 47.2 at fast_cold) and 0.5 um on the collector line (44.4 ohm, 46.8 and 42.0), where the lower value also cuts the 2 GHz lift and the supply's drop. m-derived end sections (m = 0.6) at the terminations or at the ports made the flatness 0.1 to 0.5 dB worse and were dropped; the plain half sections stay.
+
+## The range switch set the high range's gain
+
+Shorting the 50 um switch raised the high range by 4 dB, because its Ron (17 to 21 ohm) was most of the high range's degeneration. The switch is now 150 um (30 fingers), R1 7.0 ohm and R2 41.2 ohm. With 1.2 V on its gate, Ron is 4.2 ohm at tt and about 5.0 ohm at slow_hot, and the high range moves 0.13 to 0.17 dB between 1.2 and 1.1 V of gate drive (0.28 to 0.38 dB before).
+
+## The base resistor and the low range's input
+
+With the 70 ohm base resistor, cell 6 saw 0.272 V of base-line drive at 35 GHz against 0.526 V at cell 1. It was also load-bearing: with it shorted, the cell's mu fell to 0.96 in the high range and the low range's input real part to -9 ohm at tt, and the wider switch made that worse (about 0.42 ohm of input real part lost per um of switch width). The base resistor is gone. In the low range an sg13_lv_pmos on the switch's gate node puts 58.7 ohm and 15 fF onto the base, and in the high range it is off. An always-on shunt held the low range too, but cost 0.76 dB at 35 GHz in the high range at slow_hot. The collector shunt could not go (F3): with no base resistor the high range's mu needs output loss, 0.96 with 1.5 kohm and 1.005 with 850 ohm, so it is now 455 ohm with its 0.5 pF. Raising the cascode-base damping lowered mu and stays at 2 ohm. Cell 6 now sees 0.384 V against 0.523 V at 35 GHz at tt.
+
+Attempts on the schematic (sparam at tt, slow_hot, fast_cold, slow_cold, with the replica scaled to the new cell):
+
+| Attempt | s21_hi (dB) | s21_lo (dB) | bw_hi (GHz) | flat_hi (dB) |
+|---|---|---|---|---|
+| 1: 150 um switch, no base resistor, always-on base shunt, R1 5.6 ohm | 12.81, 10.90, 14.43, 11.93 | 3.60, 2.69, 4.33, 2.94 | 49.4, 35.5, 58.9, 40.4 | 1.65, 2.90, 1.57, 2.16 |
+| 2: base shunt switched by a PMOS, R1 8 ohm, R2 44.4 ohm | 12.00, 10.21, 13.55, 11.18 | 4.04, 2.89, 5.06, 3.24 | 60.1, 45.9, 68.6, 52.8 | 1.09, 2.04, 1.87, 1.29 |
+| 3: rppd terminations against 20% rsil | | | 49.7 against 47.5 at slow_hot | 1.39 against 1.92 at slow_hot |
+| 4: R1 7.0 ohm, R2 41.2 ohm, pads 5.6 and 7.15 um | 12.05, 10.30, 13.60, 11.35 | 4.52, 3.46, 5.51, 3.82 | 58.3, 49.7, 67.2, 51.8 | 1.05, 1.39, 1.46, 1.21 |
+
+The low range spreads 2.06 dB against its 3 dB window. Of that, 0.66 dB is R2's rppd corner (already at the 0.5 um minimum length) and 0.96 dB the HBT and temperature. With lossless line inductors S21 at 35 GHz at slow_hot rises by 2.25 dB, so the remaining slope is the inductors' Q of 15.
+
+## Drawing the array
+
+Magic's MOS generator with its guard ring put pSD within 0.30 um of the switch's gates (pSD.j), so the switch is drawn without a guard and tied to the substrate 1.2 um to its left. A ptap painted as contacts alone left Activ and pSD flush with the cuts (Cnt.c, Cnt.g2). A Metal2 start 5 nm above the collector shunt's terminal bar split the SHUNT net, which LVS found in every cell. A second Magic run loaded the .mag saved by the first, whose generated subcells were not on disk, and wrote no GDS, so the script no longer saves a .mag and the Makefile fails when Magic writes none. Magic writes rppd without EXTBlock, and the step that adds it first drew 0.2 um on every side, which its test caught; with the kit's 0.61 um along the resistor, the stacked rows of R1 and RD came 0.16 um apart (EXTB.b), so gaps under 0.32 um are now closed.
+
+The first feeds were 2.6 um squares up the stack with a 6 um TopMetal2 landing and a bridge to the base resistor, and extracted to 3.86 fF on the base landing and 4.91 fF on the collector landing. Each feed now stands on the device's terminal bar with every level at its via's smallest size, which extracted to 1.94 fF and 3.02 fF at tt with the previous cell.
+
+On the extracted array the compression bench took 115 s at slow_hot against 35 s on the schematic, because the 339 extracted capacitors add about 380 equations and the default solver's factor time grows tenfold. KLU brought a cut-down copy from 20 s to 6.8 s with the same waveform, so the transient decks use it. The kit notes say KLU breaks .noise, so the noise deck keeps the default solver.
