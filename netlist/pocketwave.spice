@@ -10,8 +10,23 @@ xshift ENL ENH VDDL VCC GND pw_lshift
 * bias and collector supply
 * The line's DC level is sensed at C1, through the blocks' own series rhigh.
 * The replica's base is fed from VBB at the termination, a Kelvin tap of its own.
-xbias IREF ENH RNG RNGS VBB VBB VCAS C1 ISUP VCC GND pw_bias
+xenable ENH C1 KILL RUN LGB VCC GND pw_enable
+xiref IREF KILL RUN NG PG ISUP VCC GND pw_iref
+xreplica PG NG KILL LGB RNGS VBB VCAS VBB REPM REPE VCC GND pw_replica
+xvcas PG KILL C1 REPE REPM VCAS VCC GND pw_vcas
+xrngs RNG ENH RNGS VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
+
+* operating-point hints on the nets between the blocks
+* They put Newton's first step near the enabled state, so no cell starts from zero current.
+.nodeset v(enl)=1.2 v(enh)=3.3 v(rng)=1.2 v(kill)=0 v(run)=3.3 v(lgb)=0 v(ng)=0.81 v(pg)=2.2
+.nodeset v(xshift.n1)=0 v(xshift.n2)=3.3 v(xshift.down)=0 v(xshift.yb)=0 v(xshift.ab)=0
+.nodeset v(xbufen.ab)=0 v(xbufrng.ab)=0
+.nodeset v(isup)=1.06 v(vbb)=0.915 v(vcas)=1.97 v(repm)=1.1 v(repe)=0.05 v(rngs)=1.15 v(vcs)=2.93
+.nodeset v(c1)=2.07 v(c2)=2.07 v(c3)=2.07 v(c4)=2.07 v(c5)=2.07 v(c6)=2.07
+.nodeset v(b1)=0.913 v(b2)=0.913 v(b3)=0.913 v(b4)=0.913 v(b5)=0.913 v(b6)=0.913 v(rfin)=0.913
+.nodeset v(m1)=1.09 v(m2)=1.09 v(m3)=1.09 v(m4)=1.09 v(m5)=1.09 v(m6)=1.09
+.nodeset v(e1)=0.05 v(e2)=0.05 v(e3)=0.05 v(e4)=0.05 v(e5)=0.05 v(e6)=0.05
 
 * lines and array
 xbase RFIN B1 B2 B3 B4 B5 B6 VBB GND pw_base_line
