@@ -2,12 +2,17 @@ pocketwave bias loops, loop gain and phase margin in both ranges
 
 .include netlist/pw_array.spice
 
-* The blocks of netlist/pocketwave.spice, repeated here because pocketwave ties VBBSENSE to VBB
-* and the supply's sense pin to C1 inside, and each loop must be broken between those nets.
+* The blocks of netlist/pocketwave.spice, repeated here so each loop can be broken between two nets:
+* VBB and the replica's base feed, the replica's middle node and the VCAS amplifier's sense input,
+* and C1 and the collector supply's sense pin.
 xbufen en enl vddl 0 pw_pinbuf
 xbufrng range rng vddl 0 pw_pinbuf
 xshift enl enh vddl vcc 0 pw_lshift
-xbias iref enh rng rngs vbb vbbsense vcas c1 isup vcc 0 pw_bias
+xenable enh c1 kill run lgb vcc 0 pw_enable
+xiref iref kill run ng pg isup vcc 0 pw_iref
+xreplica pg ng kill lgb rngs vbbsense vcas vbb repm repe vcc 0 pw_replica
+xvcas pg kill c1 repe repmsense vcas vcc 0 pw_vcas
+xrngs rng enh rngs vcc 0 pw_rngs
 xsup vcc enh isup vcs c1sense 0 pw_csup
 xbase rfin b1 b2 b3 b4 b5 b6 vbb 0 pw_base_line
 xarray b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6
@@ -25,6 +30,9 @@ cwout rfout 0 15f
 lreplica vbb vbbsense 1e6
 creplica injreplica vbbsense 1
 vreplica injreplica 0 dc 0 ac 0
+lvcas repm repmsense 1e6
+cvcas injvcas repmsense 1
+vvcas injvcas 0 dc 0 ac 0
 lsupply c1 c1sense 1e6
 csupply injsupply c1sense 1
 vsupply injsupply 0 dc 0 ac 0
@@ -42,14 +50,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-* Operating-point hints. Without them the DC solve of the whole circuit fails at tt,
-* because gmin stepping passes through states where the bias loops are half on.
-.nodeset v(enh)={vdd} v(xbias.run)={vdd} v(xbias.kill)=0 v(xbias.lgb)=0 v(xsup.enb)=0
-.nodeset v(xbias.ng)=0.8 v(xbias.pg)={vdd-1.1} v(xbias.pgs)={vdd-1.1} v(xbias.pgf)={vdd-1.1}
-.nodeset v(xbias.repc)=2.0 v(xbias.fd)={vdd} v(vbb)=0.95 v(vbbsense)=0.95 v(vcas)=1.75
-.nodeset v(xbias.mids)=1.05 v(xbias.fb)=0.95 v(xbias.oa)=0.85 v(xbias.ob)=0.9 v(xbias.po)={vdd-1.3}
-.nodeset v(c1)=2.0 v(c1sense)=2.0 v(vcs)=2.9 v(isup)=1.1 v(xsup.ref)=1.35 v(xsup.sense)=1.33
-
 .control
 set num_threads=1
 set wr_vecnames
@@ -58,36 +58,45 @@ option numdgt=8
 
 let vhigh = @vrange[dc]
 
-* The replica loop runs at the corner's VCC, the supply loop at 3.6 V where it regulates.
-* The replica cases come first, so VCC is altered only once.
-* The loop not being measured is closed by a short inductor and a negligible capacitor.
+* The replica and VCAS loops run at the corner's VCC, the supply loop at 3.6 V where it regulates.
+* VCC is altered only once, before the supply cases.
+* The loops not being measured are closed by a short inductor and a negligible capacitor.
 * Every case starts from no plot at all, so a failed analysis can't leave old vectors to read.
-set loopof = ( replica replica supply supply )
-set rangeof = ( hi lo hi lo )
-foreach case 1 2 3 4
+set loopof = ( replica replica vcas vcas supply supply )
+set rangeof = ( hi lo hi lo hi lo )
+foreach case 1 2 3 4 5 6
   destroy all
   set loop = $loopof[$case]
   set range = $rangeof[$case]
   let case = $case
-  if case = 1 or case = 3
+  if case = 1 or case = 3 or case = 5
     alter vrange dc = $&vhigh
   else
     alter vrange dc = 0
   end
+  alter lreplica = 1e-15
+  alter creplica = 1e-21
+  alter lvcas = 1e-15
+  alter cvcas = 1e-21
+  alter lsupply = 1e-15
+  alter csupply = 1e-21
+  alter @vreplica[acmag] = 0
+  alter @vvcas[acmag] = 0
+  alter @vsupply[acmag] = 0
   if case <= 2
     alter lreplica = 1e6
     alter creplica = 1
-    alter lsupply = 1e-15
-    alter csupply = 1e-21
     alter @vreplica[acmag] = 1
-    alter @vsupply[acmag] = 0
-  else
+  end
+  if case = 3 or case = 4
+    alter lvcas = 1e6
+    alter cvcas = 1
+    alter @vvcas[acmag] = 1
+  end
+  if case >= 5
     alter vcc dc = 3.6
-    alter lreplica = 1e-15
-    alter creplica = 1e-21
     alter lsupply = 1e6
     alter csupply = 1
-    alter @vreplica[acmag] = 0
     alter @vsupply[acmag] = 1
   end
 
@@ -115,7 +124,11 @@ foreach case 1 2 3 4
   ac dec 20 10 100e9
   if case <= 2
     let gain = -v(vbb)/v(vbbsense)
-  else
+  end
+  if case = 3 or case = 4
+    let gain = -v(repm)/v(repmsense)
+  end
+  if case >= 5
     let gain = -v(c1)/v(c1sense)
   end
   wrdata loop_{$loop}_{$range}.txt gain

@@ -25,8 +25,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-* operating-point hints, since each sweep starts from a DC solve with the supplies on
-.include benches/hints.spice
 
 .options method=gear reltol=1e-4
 .save v(emf) v(out) i(vcc)

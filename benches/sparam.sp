@@ -20,8 +20,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-* operating-point hints
-.include benches/hints.spice
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Phase margin and unity-gain frequency of the replica loop and the collector supply loop."""
+"""Phase margin and unity-gain frequency of the replica loop, the VCAS loop and the collector supply loop."""
 
 import math
 import os
@@ -7,7 +7,7 @@ import numpy as np
 
 import rf
 
-LOOPS = ("replica", "supply")
+LOOPS = ("replica", "vcas", "supply")
 RANGES = ("hi", "lo")
 
 

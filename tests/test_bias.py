@@ -28,6 +28,7 @@ def reference(gain, first, second):
 
 
 CASES = {"replica_hi": (1e4, 1e4, 1e8), "replica_lo": (3e3, 1e4, 3e8),
+         "vcas_hi": (4e3, 2e4, 4e8), "vcas_lo": (6e3, 2e4, 6e8),
          "supply_hi": (2e3, 1e5, 2e8), "supply_lo": (5e3, 1e5, 5e8)}
 
 
@@ -43,7 +44,8 @@ def test_known_loops(tmp_path):
     cases = write_loops(tmp_path)
     result = bias.measure(str(tmp_path))
     assert list(result) == ["pm_deg", "pm_replica_hi_deg", "ugf_replica_hi_mhz", "pm_replica_lo_deg",
-                            "ugf_replica_lo_mhz", "pm_supply_hi_deg", "ugf_supply_hi_mhz",
+                            "ugf_replica_lo_mhz", "pm_vcas_hi_deg", "ugf_vcas_hi_mhz",
+                            "pm_vcas_lo_deg", "ugf_vcas_lo_mhz", "pm_supply_hi_deg", "ugf_supply_hi_mhz",
                             "pm_supply_lo_deg", "ugf_supply_lo_mhz"]
     margins = []
     for key, case in cases.items():
@@ -54,7 +56,7 @@ def test_known_loops(tmp_path):
     assert result["pm_deg"] == pytest.approx(min(margins), abs=0.3)
 
 
-@pytest.mark.parametrize("worst", ["replica_lo", "supply_hi"])
+@pytest.mark.parametrize("worst", ["replica_lo", "vcas_hi", "supply_hi"])
 def test_lowest_margin_wins(tmp_path, worst):
     # push one loop's second pole down so its margin is near 40 degrees
     first, second = 1e4, 1e8
