@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 560 -500 0 0 {name=lMLGg sig_type=std_logic lab=LGS}
 C {devices/lab_pin.sym} 600 -470 0 1 {name=lMLGs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 600 -500 0 1 {name=lMLGb sig_type=std_logic lab=GND}
 C {sg13g2_pr/rhigh.sym} 580 -300 0 0 {name=RLP w=0.5e-6 l=136e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -330 0 0 {name=lRLPp sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 580 -330 0 0 {name=lRLPp sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=lRLPm sig_type=std_logic lab=LGB}
-T {200k pull-up, only while enabled} 620 -370 0 0 0.2 0.2 {}
+T {200k pull-up, only while enabled, and no load on ENH} 620 -370 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 100 0 0 {name=hints only_toplevel=false value=".nodeset v(enhd)=3.3 v(lgs)=1.0 v(kill)=0 v(run)=3.3 v(lgb)=0"}

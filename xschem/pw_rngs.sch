@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 60 -1000 0 0 {name=p1 lab=RNG}
-C {devices/ipin.sym} 60 -970 0 0 {name=p2 lab=ENH}
+C {devices/ipin.sym} 60 -970 0 0 {name=p2 lab=RUN}
 C {devices/opin.sym} 60 -940 0 0 {name=p3 lab=RNGS}
 C {devices/iopin.sym} 60 -910 0 0 {name=p4 lab=VCC}
 C {devices/iopin.sym} 60 -880 0 0 {name=p5 lab=GND}
@@ -81,12 +81,12 @@ T {start and enable} 860 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -900 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -870 0 1 {name=lMOFFd sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 880 -900 0 0 {name=lMOFFg sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 880 -900 0 0 {name=lMOFFg sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=lMOFFs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=lMOFFb sig_type=std_logic lab=VCC}
-T {off with ENH low} 940 -970 0 0 0.2 0.2 {}
+T {off while RUN is low} 940 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 -700 0 0 {name=RSU w=0.5e-6 l=200e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=lRSUp sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=lRSUp sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 900 -670 0 0 {name=lRSUm sig_type=std_logic lab=STRT}
 T {600k} 940 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -500 0 0 {name=MNS l=1u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
@@ -138,4 +138,4 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=lCRSp sig_type=std_logic lab=RNGS}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=lCRSm sig_type=std_logic lab=GND}
 T {1 pF, the cells follow no faster than the replica} 1260 30 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 500 0 0 {name=hints only_toplevel=false value=".nodeset v(na)=1.74 v(nb)=1.78 v(sa)=0.75 v(sb1)=0.75 v(sb)=0.69 v(sc)=0.82 v(scb)=0.74
-.nodeset v(vref)=1.15 v(strt)=0 v(rx)=0 v(rngd)=1.15"}
+.nodeset v(vref)=1.15 v(strt)=0"}
