@@ -187,11 +187,11 @@ C {devices/lab_pin.sym} 1520 360 0 0 {name=lMNSg sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1560 390 0 1 {name=lMNSs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1560 360 0 1 {name=lMNSb sig_type=std_logic lab=GND}
 T {twice the loads, as it carries twice their current} 1580 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1540 560 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1540 560 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 530 0 0 {name=lCCp sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1540 590 0 0 {name=lCCm sig_type=std_logic lab=CZ}
 T {Miller, dominant pole} 1580 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 760 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1540 760 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1540 730 0 0 {name=lRZp sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1540 790 0 0 {name=lRZm sig_type=std_logic lab=EB}
 T {zero} 1580 690 0 0 0.2 0.2 {}
