@@ -45,10 +45,12 @@ foreach k 1 2 3 4 5 6
 end
 set cell_hbts = $#hbts
 
-* bias generator: replica, its cascode and the VCAS level diode
-set hbts = ( $hbts xdut.xbias.rc2 xdut.xbias.repm )
-set hbts = ( $hbts xdut.xbias.repm xdut.xbias.repe )
-set hbts = ( $hbts xdut.vcas xdut.xbias.fb )
+* bias generator: replica and its cascode, and the range reference's three diodes
+set hbts = ( $hbts xdut.xreplica.rc2 xdut.repm )
+set hbts = ( $hbts xdut.repm xdut.repe )
+set hbts = ( $hbts xdut.xrngs.sa ground )
+set hbts = ( $hbts xdut.xrngs.sb ground )
+set hbts = ( $hbts xdut.xrngs.sc ground )
 
 if $#hbts <= $cell_hbts
   echo "no HBT of the bias generator is listed"
