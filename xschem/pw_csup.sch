@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lMN3d sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lMN3g sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lMN3s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lMN3b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=lMPDd sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 400 0 0 0 {name=lMPDg sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 440 30 0 1 {name=lMPDs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 440 0 0 1 {name=lMPDb sig_type=std_logic lab=GND}
-T {gate pull-down, 8 x} 460 45 0 0 0.2 0.2 {}
+T {gate pull-down, 3 x, slews the line at about 20 V/us} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CM model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=lCMa sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 640 30 0 0 {name=lCMb sig_type=std_logic lab=GATE}

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 260 -730 0 0 {name=lRDBp sig_type=std_logic lab=MIDS}
 C {devices/lab_pin.sym} 260 -670 0 0 {name=lRDBm sig_type=std_logic lab=REPE}
 T {13 to 12, middle node 4% of the stack above the midpoint} 300 -770 0 0 0.2 0.2 {}
 T {error amplifier} 540 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -900 0 0 {name=MP4 l=2u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -900 0 0 {name=MP4 l=2u w=20u ng=1 m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 600 -870 0 1 {name=lMP4d sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 560 -900 0 0 {name=lMP4g sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 600 -930 0 1 {name=lMP4s sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 600 -900 0 1 {name=lMP4b sig_type=std_logic lab=VCC}
-T {25 uA tail} 620 -970 0 0 0.2 0.2 {}
+T {75 uA tail, so VCAS slews with the line at start-up} 620 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -700 0 0 {name=MPA l=4u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=lMPAd sig_type=std_logic lab=OA}
