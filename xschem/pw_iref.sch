@@ -62,10 +62,10 @@ T {collector supply current} 860 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 900 -900 0 0 {name=RSF w=0.5e-6 l=100e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -930 0 0 {name=lRSFp sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 900 -870 0 0 {name=lRSFm sig_type=std_logic lab=PGS}
-C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=CSF model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=CSF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=lCSFp sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 900 -670 0 0 {name=lCSFm sig_type=std_logic lab=PGS}
-T {45 ns ramp of the line ceiling, which the line and VCAS follow} 940 -770 0 0 0.2 0.2 {}
+T {8 ns, the supply gate pull-down sets the line slew} 940 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=MP2 l=2u w=20u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=lMP2d sig_type=std_logic lab=ISUP}

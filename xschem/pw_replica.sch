@@ -173,20 +173,20 @@ C {devices/lab_pin.sym} 1560 -70 0 1 {name=lMNE2d sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1520 -40 0 0 {name=lMNE2g sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 1560 -10 0 1 {name=lMNE2s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1560 -40 0 1 {name=lMNE2b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 160 0 0 {name=MPS l=2u w=20u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 160 0 0 {name=MPS l=2u w=20u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 190 0 1 {name=lMPSd sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=lMPSg sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1560 130 0 1 {name=lMPSs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1560 160 0 1 {name=lMPSb sig_type=std_logic lab=VCC}
-T {50 uA second stage} 1580 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 360 0 0 {name=MNS l=1u w=20u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_nmos spiceprefix=X
+T {100 uA second stage, slews REPC at 40 V/us} 1580 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 360 0 0 {name=MNS l=1u w=20u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 330 0 1 {name=lMNSd sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1520 360 0 0 {name=lMNSg sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1560 390 0 1 {name=lMNSs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1560 360 0 1 {name=lMNSb sig_type=std_logic lab=GND}
-T {twice the loads, as it carries twice their current} 1580 290 0 0 0.2 0.2 {}
+T {four loads, as it carries four times their current} 1580 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1540 560 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 530 0 0 {name=lCCp sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1540 590 0 0 {name=lCCm sig_type=std_logic lab=CZ}
