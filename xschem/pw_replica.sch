@@ -173,13 +173,13 @@ C {devices/lab_pin.sym} 1560 -70 0 1 {name=lMNE2d sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1520 -40 0 0 {name=lMNE2g sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 1560 -10 0 1 {name=lMNE2s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1560 -40 0 1 {name=lMNE2b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 160 0 0 {name=MPS l=2u w=20u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 160 0 0 {name=MPS l=0.5u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 190 0 1 {name=lMPSd sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=lMPSg sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1560 130 0 1 {name=lMPSs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1560 160 0 1 {name=lMPSb sig_type=std_logic lab=VCC}
-T {100 uA second stage, slews REPC at 40 V/us} 1580 90 0 0 0.2 0.2 {}
+T {about 100 uA second stage, short for a small gate load on PG} 1580 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 360 0 0 {name=MNS l=1u w=20u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 330 0 1 {name=lMNSd sig_type=std_logic lab=REPC}
@@ -216,13 +216,13 @@ C {devices/lab_pin.sym} 1880 -330 0 1 {name=lMNFd sig_type=std_logic lab=FD}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=lMNFg sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=lMNFs sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=lMNFb sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -100 0 0 {name=MN2 l=4u w=40u ng=1 m=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -100 0 0 {name=MN2 l=1u w=40u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 -130 0 1 {name=lMN2d sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1840 -100 0 0 {name=lMN2g sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1880 -70 0 1 {name=lMN2s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 -100 0 1 {name=lMN2b sig_type=std_logic lab=GND}
-T {200 uA pull-down} 1900 -170 0 0 0.2 0.2 {}
+T {about 200 uA pull-down} 1900 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 100 0 0 {name=MKB l=0.5u w=20u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 70 0 1 {name=lMKBd sig_type=std_logic lab=VBB}

@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 580 70 0 0 {name=lCCOp sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 580 130 0 0 {name=lCCOm sig_type=std_logic lab=GND}
 T {dominant pole of the VCAS loop} 620 30 0 0 0.2 0.2 {}
 T {output} 860 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -900 0 0 {name=MPU l=2u w=20u ng=1 m=12 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -900 0 0 {name=MPU l=0.5u w=20u ng=1 m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -870 0 1 {name=lMPUd sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 880 -900 0 0 {name=lMPUg sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=lMPUs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=lMPUb sig_type=std_logic lab=VCC}
-T {300 uA, sources the cascode base currents} 940 -970 0 0 0.2 0.2 {}
+T {about 300 uA for the cascode base currents, short for a small gate load on PG} 940 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -700 0 0 {name=MPF l=0.5u w=20u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -670 0 1 {name=lMPFd sig_type=std_logic lab=GND}
