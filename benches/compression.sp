@@ -25,8 +25,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-* operating-point hints, since each sweep starts from a DC solve with the supplies on
-.include benches/hints.spice
 
 * KLU factors the extracted array about four times faster than the default solver
 .options method=gear reltol=1e-4 klu

@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lMN3d sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lMN3g sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lMN3s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lMN3b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MPD l=1u w=2u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=lMPDd sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 400 0 0 0 {name=lMPDg sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 440 30 0 1 {name=lMPDs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 440 0 0 1 {name=lMPDb sig_type=std_logic lab=GND}
-T {gate pull-down, 8 x} 460 45 0 0 0.2 0.2 {}
+T {gate pull-down, 3 x, slews the line at about 20 V/us} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CM model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=lCMa sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 640 30 0 0 {name=lCMb sig_type=std_logic lab=GATE}
@@ -152,3 +152,5 @@ C {devices/lab_pin.sym} 2280 -580 0 0 {name=lMCBg sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2320 -550 0 1 {name=lMCBs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2320 -580 0 1 {name=lMCBb sig_type=std_logic lab=GND}
 T {VCS crowbar while ENH is low. A fast VCC ramp drags GATE through the Miller cap and turns the pass device on, so the crowbar takes that current and holds the line near ground} 2080 -500 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 200 400 0 0 {name=hints only_toplevel=false value=".nodeset v(vcs)=2.93 v(c1)=2.07 v(gate)=2.37 v(enb)=0 v(ref)=1.37 v(sense)=1.38 v(tail)=0.49
+.nodeset v(n1)=2.0 v(n2)=2.02 v(n3)=1.08 v(rd)=1.68"}
