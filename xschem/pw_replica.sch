@@ -55,43 +55,30 @@ T {300k keeps QR2 on with the replica off} 300 30 0 0 0.2 0.2 {}
 T {base and degeneration} 540 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 580 -900 0 0 {name=RT w=1e-6 l=4.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 -930 0 0 {name=lRTp sig_type=std_logic lab=VBBSENSE}
-C {devices/lab_pin.sym} 580 -870 0 0 {name=lRTm sig_type=std_logic lab=RS0}
+C {devices/lab_pin.sym} 580 -870 0 0 {name=lRTm sig_type=std_logic lab=RBASE}
 T {six base currents in the termination, times four} 620 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 -700 0 0 {name=RB1 w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -730 0 0 {name=lRB1p sig_type=std_logic lab=RS0}
-C {devices/lab_pin.sym} 580 -670 0 0 {name=lRB1m sig_type=std_logic lab=RS1}
-T {four cell base resistors} 620 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 -500 0 0 {name=RB2 w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -530 0 0 {name=lRB2p sig_type=std_logic lab=RS1}
-C {devices/lab_pin.sym} 580 -470 0 0 {name=lRB2m sig_type=std_logic lab=RS2}
-C {sg13g2_pr/rppd.sym} 580 -300 0 0 {name=RB3 w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -330 0 0 {name=lRB3p sig_type=std_logic lab=RS2}
-C {devices/lab_pin.sym} 580 -270 0 0 {name=lRB3m sig_type=std_logic lab=RS3}
-C {sg13g2_pr/rppd.sym} 580 -100 0 0 {name=RB4 w=2.86e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 580 -130 0 0 {name=lRB4p sig_type=std_logic lab=RS3}
-C {devices/lab_pin.sym} 580 -70 0 0 {name=lRB4m sig_type=std_logic lab=RBASE}
-C {sg13g2_pr/rppd.sym} 580 100 0 0 {name=RE1 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 100 0 0 {name=RE1 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 70 0 0 {name=lRE1p sig_type=std_logic lab=REPE}
 C {devices/lab_pin.sym} 580 130 0 0 {name=lRE1m sig_type=std_logic lab=RE0}
 T {four times R1} 620 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 300 0 0 {name=RE2 w=18e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 300 0 0 {name=RE2 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 270 0 0 {name=lRE2p sig_type=std_logic lab=RE0}
 C {devices/lab_pin.sym} 580 330 0 0 {name=lRE2m sig_type=std_logic lab=RTAP}
 T {range degeneration} 860 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 900 -900 0 0 {name=RF1 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -900 0 0 {name=RF1 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -930 0 0 {name=lRF1p sig_type=std_logic lab=RTAP}
 C {devices/lab_pin.sym} 900 -870 0 0 {name=lRF1m sig_type=std_logic lab=RF0}
 T {four times R2} 940 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=RF2 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=RF2 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=lRF2p sig_type=std_logic lab=RF0}
 C {devices/lab_pin.sym} 900 -670 0 0 {name=lRF2m sig_type=std_logic lab=RF1}
-C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=RF3 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=RF3 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -530 0 0 {name=lRF3p sig_type=std_logic lab=RF1}
 C {devices/lab_pin.sym} 900 -470 0 0 {name=lRF3m sig_type=std_logic lab=RF2}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RF4 w=3.6e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RF4 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=lRF4p sig_type=std_logic lab=RF2}
 C {devices/lab_pin.sym} 900 -270 0 0 {name=lRF4m sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MS l=0.13u w=12.5u ng=2 m=1 as=4.25p ad=2.375p ps=26.36u pd=13.26u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MS l=0.13u w=37.5u ng=8 m=1 as=8.53p ad=7.13p ps=50.52u pd=40.54u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=lMSd sig_type=std_logic lab=RTAP}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=lMSg sig_type=std_logic lab=RGATE}
@@ -110,26 +97,26 @@ C {devices/lab_pin.sym} 1240 -810 0 1 {name=lMPRd sig_type=std_logic lab=REFE}
 C {devices/lab_pin.sym} 1200 -840 0 0 {name=lMPRg sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1240 -870 0 1 {name=lMPRs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1240 -840 0 1 {name=lMPRb sig_type=std_logic lab=VCC}
-C {sg13g2_pr/rppd.sym} 1220 -640 0 0 {name=RR1 w=4.8e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -640 0 0 {name=RR1 w=3.81e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -670 0 0 {name=lRR1p sig_type=std_logic lab=REFE}
 C {devices/lab_pin.sym} 1220 -610 0 0 {name=lRR1m sig_type=std_logic lab=RR0}
-T {same length as RE1, a quarter width less 6%} 1260 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 -440 0 0 {name=RR2 w=4.8e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {same length as RE1, its width over 3.75} 1260 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 -440 0 0 {name=RR2 w=3.81e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=lRR2p sig_type=std_logic lab=RR0}
 C {devices/lab_pin.sym} 1220 -410 0 0 {name=lRR2m sig_type=std_logic lab=RRTAP}
-C {sg13g2_pr/rppd.sym} 1220 -240 0 0 {name=RQ1 w=0.96e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -240 0 0 {name=RQ1 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=lRQ1p sig_type=std_logic lab=RRTAP}
 C {devices/lab_pin.sym} 1220 -210 0 0 {name=lRQ1m sig_type=std_logic lab=RQ0}
-C {sg13g2_pr/rppd.sym} 1220 -40 0 0 {name=RQ2 w=0.96e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -40 0 0 {name=RQ2 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=lRQ2p sig_type=std_logic lab=RQ0}
 C {devices/lab_pin.sym} 1220 -10 0 0 {name=lRQ2m sig_type=std_logic lab=RQA}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=RQ3 w=0.96e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=RQ3 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=lRQ3p sig_type=std_logic lab=RQA}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=lRQ3m sig_type=std_logic lab=RQB}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=RQ4 w=0.96e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=RQ4 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=lRQ4p sig_type=std_logic lab=RQB}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=lRQ4m sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 560 0 0 {name=MSR l=0.13u w=3.33u ng=1 m=1 as=1.132p ad=1.132p ps=7.34u pd=7.34u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 560 0 0 {name=MSR l=0.13u w=10u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1240 530 0 1 {name=lMSRd sig_type=std_logic lab=RRTAP}
 C {devices/lab_pin.sym} 1200 560 0 0 {name=lMSRg sig_type=std_logic lab=RGR}
@@ -248,6 +235,6 @@ C {devices/lab_pin.sym} 1880 730 0 1 {name=lMLRs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 700 0 1 {name=lMLRb sig_type=std_logic lab=GND}
 T {holds the cells off until the line is up} 1900 630 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 1100 0 0 {name=hints only_toplevel=false value=".nodeset v(repc)=1.9 v(fd)=3.3 v(pgf)=2.2 v(rc2)=1.75 v(ncg)=2.6
-.nodeset v(rbase)=0.91 v(rs0)=0.91 v(rs1)=0.91 v(rs2)=0.91 v(rs3)=0.91 v(refe)=0.05
+.nodeset v(rbase)=0.91 v(refe)=0.05
 .nodeset v(etail)=1.6 v(ea)=0.76 v(eb)=0.76 v(cz)=0.76
 .nodeset v(vbb)=0.915 v(vbbsense)=0.915 v(repm)=1.1 v(repe)=0.05 v(vcas)=1.97"}
