@@ -34,7 +34,7 @@ rrange rangedrive range 200
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+option numdgt=12
 
 * Each sweep must start enabled. Its current goes into a set variable, because
 * the next analysis makes a new plot.

@@ -24,14 +24,15 @@ rsource emf src 50
 cblock src rfin 100p
 rload out 0 50
 
-.options method=gear reltol=1e-4
+* KLU factors the extracted array about four times faster than the default solver
+.options method=gear reltol=1e-4 klu
 .save v(emf) v(out) i(vcc) i(vddl)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+option numdgt=12
 
 tran 5p 1500n 0 200p
 wrdata func.txt v(emf) v(out) i(vcc) i(vddl)

@@ -30,7 +30,8 @@ rload out 0 50
 * ground reference for HBTs whose emitter sits on GND
 vground ground 0 dc 0
 
-.options method=gear reltol=1e-4
+* KLU factors the extracted array about four times faster than the default solver
+.options method=gear reltol=1e-4 klu
 .save i(vcc) v(out) v(ground)
 
 .control
