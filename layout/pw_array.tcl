@@ -3,16 +3,20 @@
 # device sizes (pw_cell)
 set input_nx 4
 set cascode_nx 3
-set rb_w 2.86
-set rb_l 0.5
-set r1_w 18
+set r1_w 14.3
 set r1_l 0.5
 set r1_m 2
-set r2_w 3.6
+set r2_w 4.85
 set r2_l 0.5
-set switch_w 50
+set switch_w 150
 set switch_l 0.13
-set switch_ng 10
+set switch_ng 30
+set damp_w 16
+set damp_l 0.13
+set damp_ng 4
+set rl_w 3.4
+set rl_l 0.5
+set cl_side 3.1
 set rg_w 0.5
 set rg_l 20
 set rd_w 20
@@ -20,7 +24,7 @@ set rd_l 0.5
 set rd_m 5
 set cb_side 45
 set rs_w 1
-set rs_l 5.5
+set rs_l 1.5
 set cs_side 18
 
 # A 5 um wide TopMetal2 strip has about 230 pH over 250 um (straight-bar formula, return path far away),
@@ -82,9 +86,8 @@ proc stack {x y} {
     }
 }
 
-# Feed from a terminal bar straight up to a TopMetal2 landing, the port of a line tap. Every level is
-# kept to the smallest that its via allows, because the feed's capacitance adds to the line section's.
-proc feed {name x y bottom} {
+# via stack from a lower metal up to TopMetal1, centred on (x, y); bottom 1 starts on Metal1, 2 on Metal2
+proc drop {x y bottom} {
     set layers {via1 via2 via3 via4}
     foreach layer [lrange $layers [expr {$bottom - 1}] end] {
         cut $layer [expr {$x - 0.4}] [expr {$y - 0.31}] [expr {$x + 0.4}] [expr {$y + 0.31}]
@@ -92,6 +95,12 @@ proc feed {name x y bottom} {
     rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     cut via5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+# Feed from a terminal straight up to a TopMetal2 landing, the port of a line tap. Every level is
+# kept to the smallest that its via allows, because the feed's capacitance adds to the line section's.
+proc feed {name x y bottom} {
+    drop $x $y $bottom
     cut via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     rect m7 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     tag $name m7 $x $y
@@ -107,7 +116,8 @@ proc bar_cuts {x1 x2 y m side} {
 }
 
 proc draw_cell {k} {
-    global ox pitch input_nx cascode_nx rb_w rb_l r1_w r1_l r1_m r2_w r2_l switch_w switch_l switch_ng
+    global ox pitch input_nx cascode_nx r1_w r1_l r1_m r2_w r2_l switch_w switch_l switch_ng
+    global damp_w damp_l damp_ng rl_w rl_l cl_side
     global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_side res_row gnd_strap rng_strap vcas_strap
     set ox [expr {($k - 1) * $pitch}]
 
@@ -132,14 +142,52 @@ proc draw_cell {k} {
     bar_cuts [expr {$rd_end - 0.57}] [expr {$rd_end - 0.2}] 24 $rd_m 1
     cut via3 [expr {$rd_end - 0.8}] 14.2 $rd_end 15.8
 
-    # input HBT, base resistor and the base feed under the B landing
+    # input HBT, with the base feed standing on its base bar under the B landing
     set q1_x 90
     set centre [expr {$q1_x + 1.85 * ($input_nx - 1) / 2.0}]
     npn npn13G2_nx$input_nx xq1_$k $q1_x 44
-    set rb_x [expr {$centre - $rb_w / 2.0}]
-    place sg13g2::rppd xrb$k $rb_x 37.6 w $rb_w l $rb_l b 0 bar 0 guard 0
-    rect m1 [expr {$centre - 0.25}] [expr {37.6 + $rb_l + 0.6}] [expr {$centre + 0.25}] 42.98
-    feed B$k $centre 37.79 2
+    set base_y 42.6
+    feed B$k $centre $base_y 1
+
+    # Low-range damping switch under the base. Its NWell is the generator's own (active plus 0.31 um)
+    # with one bump for the tie, because the well's junction capacitance lands on the base line's tap.
+    set damp_y 37.5
+    set damp_finger [expr {double($damp_w) / $damp_ng}]
+    set damp_edge [expr {$damp_y - $damp_finger / 2.0}]
+    place sg13g2::sg13_lv_pmos xm2_$k [expr {$centre - 0.51 * $damp_ng / 2.0 - 0.46}] \
+        [expr {$damp_edge - 0.405}] w $damp_finger l $damp_l nf $damp_ng \
+        guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
+    set tie [expr {$centre - 0.51}]
+    set tie_bottom [expr {$damp_edge - 0.785}]
+    rect nwell [expr {$tie - 0.42}] [expr {$tie_bottom - 0.24}] [expr {$tie + 0.42}] $damp_edge
+    rect nsd [expr {$tie - 0.18}] $tie_bottom [expr {$tie + 0.18}] [expr {$tie_bottom + 0.36}]
+    rect m1 [expr {$tie - 0.13}] [expr {$tie_bottom + 0.03}] [expr {$tie + 0.13}] [expr {$damp_edge + 0.1}]
+    cut nsc [expr {$tie - 0.1}] [expr {$tie_bottom + 0.08}] [expr {$tie + 0.1}] [expr {$tie_bottom + 0.28}]
+
+    # switch source to the base feed on Metal3
+    rect m2 [expr {$centre - 0.61}] [expr {$damp_y + 0.2}] [expr {$centre + 0.61}] [expr {$damp_y + 1.6}]
+    cut via2 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$damp_y + 1.2}]
+    rect m3 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$base_y + 0.31}]
+
+    # switch gate along Metal2 to the range switch's gate
+    set damp_gate [expr {$damp_y + $damp_finger / 2.0 + 0.225}]
+    rect m2 [expr {$centre + 0.7}] [expr {$damp_gate - 0.3}] 105.6 $damp_gate
+
+    # drain to RL, RL to CL, CL down to GND
+    set rl_y [expr {$damp_y - 4.1}]
+    set rl_x [expr {$centre - $rl_w / 2.0}]
+    rect m2 [expr {$centre - 1.12}] [expr {$damp_y - 1.8}] [expr {$centre + 1.12}] [expr {$damp_y - 0.5}]
+    rect m2 [expr {$centre + 0.6}] [expr {$rl_y + 0.3}] [expr {$centre + 1.12}] [expr {$damp_y - 1.0}]
+    place sg13g2::rppd xrl$k $rl_x [expr {$rl_y - 0.68}] w $rl_w l $rl_l b 0 bar 0 guard 0
+    set cl_y [expr {$rl_y - 2.4}]
+    set cl_x [expr {$centre - 3.0}]
+    rect m2 [expr {$centre - 0.4}] $cl_y [expr {$centre + 0.4}] [expr {$rl_y - 0.4}]
+    drop $centre $cl_y 2
+    place sg13g2::cap_cmim xcl$k [expr {$cl_x - $cl_side / 2.0 - 0.6}] [expr {$cl_y - $cl_side / 2.0 - 0.6}] \
+        w $cl_side l $cl_side
+    rect m6 $cl_x [expr {$cl_y - 1.0}] [expr {$centre + 1.0}] [expr {$cl_y + 1.0}]
+    rect m5 [expr {$cl_x - $cl_side / 2.0 - 0.6}] 1 [expr {$cl_x + 0.5}] $cl_y
+    cut via4 [expr {$cl_x - $cl_side / 2.0 - 0.2}] 1.5 [expr {$cl_x + 0.2}] 6.5
 
     # cascode HBT and the middle node
     set q2_x [expr {$centre - 1.85 * ($cascode_nx - 1) / 2.0}]
@@ -192,7 +240,7 @@ proc draw_cell {k} {
     set finger [expr {double($switch_w) / $switch_ng}]
     place sg13g2::sg13_lv_nmos xm$k 112.36 28.22 w $finger l $switch_l nf $switch_ng \
         guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
-    rect m2 112.41 29.0 [expr {$tap_x + 0.57}] 30.2
+    rect m2 112.41 29.0 [expr {max($tap_x + 0.57, 112.36 + 0.51 * $switch_ng + 0.25)}] 30.2
     cut via2 [expr {$tap_x - 0.23}] 29.0 [expr {$tap_x + 0.57}] 30.2
     set r2_x [expr {$tap_x + 3.07}]
     place sg13g2::rppd xr2$k $r2_x 24 w $r2_w l $r2_l b 0 bar 0 guard 0
@@ -221,6 +269,7 @@ proc draw_cell {k} {
     set rg_bottom [expr {$gate + 0.29 - $rg_l - 0.86}]
     place sg13g2::rppd xrg$k 105 $rg_bottom w $rg_w l $rg_l b 0 bar 0 guard 0
     rect m2 104.9 11.0 105.6 [expr {$rg_bottom + 0.375}]
+    rect m2 104.9 $gate 105.6 $damp_gate
     rect m3 104.9 10.2 105.6 11.9
     cut via2 104.9 11.0 105.6 11.9
     cut via3 104.9 10.2 105.6 11.8
@@ -245,7 +294,7 @@ for {set k 1} {$k <= $cells} {incr k} {
 
 # straps along the array
 set ox 0
-set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 3.2)}]
+set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 3.2, 112.36 + 0.51 * $switch_ng + 2.3)}]
 set right [expr {($cells - 1) * $pitch + $cell_width}]
 rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
