@@ -219,8 +219,13 @@ proc draw_cell {k} {
     stack [expr {$rs_x + 0.5}] 63.8
     place sg13g2::cap_cmim xcs$k 106 60 w $cs_side l $cs_side
     rect m6 [expr {$rs_x - 1.0}] 62.3 107.0 65.3
-    rect m5 110 1 121 60.5
-    cut via4 110.5 1.5 120.5 6.5
+
+    # CS returns to GND right of the range switch. Metal5 over the switch and the TAP wiring put 1.9 fF
+    # more on TAP, which bypasses R2 in the low range.
+    set return_x [expr {max(106 + $cs_side + 1.2, 112.36 + 0.51 * $switch_ng + 0.3) + 1.0}]
+    rect m5 [expr {106 + $cs_side}] 60.5 [expr {$return_x + 4}] 64.5
+    rect m5 $return_x 1 [expr {$return_x + 4}] 64.5
+    cut via4 [expr {$return_x + 0.5}] 1.5 [expr {$return_x + 3.5}] 6.5
 
     # emitter to R1
     rect m2 96.0 43.215 101.2 44.77
@@ -294,7 +299,7 @@ for {set k 1} {$k <= $cells} {incr k} {
 
 # straps along the array
 set ox 0
-set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 3.2, 112.36 + 0.51 * $switch_ng + 2.3)}]
+set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 7.2, 112.36 + 0.51 * $switch_ng + 7.3)}]
 set right [expr {($cells - 1) * $pitch + $cell_width}]
 rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
