@@ -156,16 +156,17 @@ proc draw_cell {k} {
     set damp_edge [expr {$damp_y - $damp_finger / 2.0}]
     place sg13g2::sg13_lv_pmos xm2_$k [expr {$centre - 0.51 * $damp_ng / 2.0 - 0.46}] \
         [expr {$damp_edge - 0.405}] w $damp_finger l $damp_l nf $damp_ng \
-        guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
-    set tie [expr {$centre - 0.51}]
+        guard 0 conn_gates 1 botc 0 viadrn -40 viasrc +40
+    set tie [expr {$centre - 0.51 * $damp_ng / 2.0}]
     set tie_bottom [expr {$damp_edge - 0.785}]
     rect nwell [expr {$tie - 0.42}] [expr {$tie_bottom - 0.24}] [expr {$tie + 0.42}] $damp_edge
     rect nsd [expr {$tie - 0.18}] $tie_bottom [expr {$tie + 0.18}] [expr {$tie_bottom + 0.36}]
     rect m1 [expr {$tie - 0.13}] [expr {$tie_bottom + 0.03}] [expr {$tie + 0.13}] [expr {$damp_edge + 0.1}]
     cut nsc [expr {$tie - 0.1}] [expr {$tie_bottom + 0.08}] [expr {$tie + 0.1}] [expr {$tie_bottom + 0.28}]
 
-    # switch source to the base feed on Metal3
-    rect m2 [expr {$centre - 0.61}] [expr {$damp_y + 0.2}] [expr {$centre + 0.61}] [expr {$damp_y + 1.6}]
+    # The generator puts drains on the outer strips, so its drain vias (top) go to the base, as the
+    # schematic's junction areas have it, and its source vias (bottom) go to RL.
+    rect m2 [expr {$centre - 1.12}] [expr {$damp_y + 0.2}] [expr {$centre + 1.12}] [expr {$damp_y + 1.6}]
     cut via2 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$damp_y + 1.2}]
     rect m3 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$base_y + 0.31}]
 
@@ -176,8 +177,8 @@ proc draw_cell {k} {
     # drain to RL, RL to CL, CL down to GND
     set rl_y [expr {$damp_y - 4.1}]
     set rl_x [expr {$centre - $rl_w / 2.0}]
-    rect m2 [expr {$centre - 1.12}] [expr {$damp_y - 1.8}] [expr {$centre + 1.12}] [expr {$damp_y - 0.5}]
-    rect m2 [expr {$centre + 0.6}] [expr {$rl_y + 0.3}] [expr {$centre + 1.12}] [expr {$damp_y - 1.0}]
+    rect m2 [expr {$centre - 0.61}] [expr {$damp_y - 1.8}] [expr {$centre + 0.61}] [expr {$damp_y - 0.5}]
+    rect m2 [expr {$centre + 0.1}] [expr {$rl_y + 0.3}] [expr {$centre + 0.61}] [expr {$damp_y - 1.0}]
     place sg13g2::rppd xrl$k $rl_x [expr {$rl_y - 0.68}] w $rl_w l $rl_l b 0 bar 0 guard 0
     set cl_y [expr {$rl_y - 2.4}]
     set cl_x [expr {$centre - 3.0}]
@@ -242,9 +243,10 @@ proc draw_cell {k} {
     rect m3 $tap_x 41.505 [expr {$tap_x + 0.37}] [expr {41.5 + ($r1_m - 1) * $res_row + 0.375}]
     bar_cuts $tap_x [expr {$tap_x + 0.37}] 41.5 $r1_m 0
     rect m3 [expr {$tap_x - 0.23}] 24.985 [expr {$tap_x + 0.57}] 41.6
+    # outer strips (the generator's drains, vias on top) to GND, inner strips (bottom vias) to TAP
     set finger [expr {double($switch_w) / $switch_ng}]
     place sg13g2::sg13_lv_nmos xm$k 112.36 28.22 w $finger l $switch_l nf $switch_ng \
-        guard 0 conn_gates 1 botc 0 viadrn +40 viasrc -40
+        guard 0 conn_gates 1 botc 0 viadrn -40 viasrc +40
     rect m2 112.41 29.0 [expr {max($tap_x + 0.57, 112.36 + 0.51 * $switch_ng + 0.25)}] 30.2
     cut via2 [expr {$tap_x - 0.23}] 29.0 [expr {$tap_x + 0.57}] 30.2
     set r2_x [expr {$tap_x + 3.07}]
@@ -259,7 +261,7 @@ proc draw_cell {k} {
     cut via2 [expr {$r2_end - 0.67}] 24.005 [expr {$r2_end - 0.1}] 24.375
     cut via3 [expr {$r2_end - 0.77}] 1.5 [expr {$r2_end - 0.07}] 6.5
     set source [expr {28.22 + $finger - 1.84}]
-    rect m2 108.2 $source [expr {112.36 + 0.51 * ($switch_ng - 1) + 0.25}] [expr {$source + 1.2}]
+    rect m2 108.2 $source [expr {112.36 + 0.51 * $switch_ng + 0.25}] [expr {$source + 1.2}]
     rect ptap 109.6 28.0 111.1 [expr {29.0 + $finger}]
     rect m1 108.2 $source 111.1 [expr {$source + 1.2}]
     cut ptapc 109.8 28.3 110.9 [expr {28.7 + $finger}]
