@@ -5,10 +5,10 @@ pocketwave compression at 10 GHz, stepped single tone
 
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
-* stepped tone: ten levels, 1.5 ns each, from 1 ns
+* stepped tone: ten levels, 0.8 ns each, from 0.5 ns
 * Levels are the source's available power: -30 to 0 dBm high range, -26 to +5 dBm low range.
-venvhi envhi 0 pwl(0.00n 0.00000 1.00n 0.00000 1.05n 0.02000 2.50n 0.02000 2.55n 0.03170 4.00n 0.03170 4.05n 0.05024 5.50n 0.05024 5.55n 0.07962 7.00n 0.07962 7.05n 0.11247 8.50n 0.11247 8.55n 0.15887 10.00n 0.15887 10.05n 0.22440 11.50n 0.22440 11.55n 0.31698 13.00n 0.31698 13.05n 0.44774 14.50n 0.44774 14.55n 0.63246)
-venvlo envlo 0 pwl(0.00n 0.00000 1.00n 0.00000 1.05n 0.03170 2.50n 0.03170 2.55n 0.05024 4.00n 0.05024 4.05n 0.07962 5.50n 0.07962 5.55n 0.12619 7.00n 0.12619 7.05n 0.20000 8.50n 0.20000 8.55n 0.28251 10.00n 0.28251 10.05n 0.39905 11.50n 0.39905 11.55n 0.56368 13.00n 0.56368 13.05n 0.79621 14.50n 0.79621 14.55n 1.12468)
+venvhi envhi 0 pwl(0.00n 0.00000 0.50n 0.00000 0.55n 0.02000 1.30n 0.02000 1.35n 0.03170 2.10n 0.03170 2.15n 0.05024 2.90n 0.05024 2.95n 0.07962 3.70n 0.07962 3.75n 0.11247 4.50n 0.11247 4.55n 0.15887 5.30n 0.15887 5.35n 0.22440 6.10n 0.22440 6.15n 0.31698 6.90n 0.31698 6.95n 0.44774 7.70n 0.44774 7.75n 0.63246)
+venvlo envlo 0 pwl(0.00n 0.00000 0.50n 0.00000 0.55n 0.03170 1.30n 0.03170 1.35n 0.05024 2.10n 0.05024 2.15n 0.07962 2.90n 0.07962 2.95n 0.12619 3.70n 0.12619 3.75n 0.20000 4.50n 0.20000 4.55n 0.28251 5.30n 0.28251 5.35n 0.39905 6.10n 0.39905 6.15n 0.56368 6.90n 0.56368 6.95n 0.79621 7.70n 0.79621 7.75n 1.12468)
 vselect select 0 dc 1
 bemf emf 0 v = (v(select)*v(envhi) + (1 - v(select))*v(envlo))*sin(2*pi*10e9*time)
 rsource emf src 50
@@ -26,8 +26,9 @@ vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
 
-* KLU factors the extracted array about four times faster than the default solver
-.options method=gear reltol=1e-4 klu
+* KLU factors the extracted array several times faster. Its DC solve of the low range
+* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
+.options method=gear reltol=1e-4 klu gmin=1e-10
 .save v(emf) v(out) i(vcc)
 
 .control
@@ -39,18 +40,18 @@ option numdgt=12
 * Each sweep must start enabled. Its current goes into a set variable, because
 * the next analysis makes a new plot.
 let icc_hi = 0
-tran 2p 16n 0 2p
+tran 2p 8.6n 0 2p
 wrdata comp_hi.txt v(emf) v(out)
-meas tran icc_hi avg i(vcc) from=0.5n to=0.95n
+meas tran icc_hi avg i(vcc) from=0.2n to=0.45n
 let icc = -icc_hi*1000
 set i_hi_ma = "$&icc"
 
 alter vrange dc = 0
 alter vselect dc = 0
 let icc_lo = 0
-tran 2p 16n 0 2p
+tran 2p 8.6n 0 2p
 wrdata comp_lo.txt v(emf) v(out)
-meas tran icc_lo avg i(vcc) from=0.5n to=0.95n
+meas tran icc_lo avg i(vcc) from=0.2n to=0.45n
 let icc = -icc_lo*1000
 set i_lo_ma = "$&icc"
 

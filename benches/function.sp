@@ -24,8 +24,9 @@ rsource emf src 50
 cblock src rfin 100p
 rload out 0 50
 
-* KLU factors the extracted array about four times faster than the default solver
-.options method=gear reltol=1e-4 klu
+* KLU factors the extracted array several times faster. Its DC solve of the low range
+* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
+.options method=gear reltol=1e-4 klu gmin=1e-10
 .save v(emf) v(out) i(vcc) i(vddl)
 
 .control

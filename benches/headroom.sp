@@ -30,8 +30,9 @@ rload out 0 50
 * ground reference for HBTs whose emitter sits on GND
 vground ground 0 dc 0
 
-* KLU factors the extracted array about four times faster than the default solver
-.options method=gear reltol=1e-4 klu
+* KLU factors the extracted array several times faster. Its DC solve of the low range
+* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
+.options method=gear reltol=1e-4 klu gmin=1e-10
 .save i(vcc) v(out) v(ground)
 
 .control
