@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} 280 -130 0 1 {name=lMNDd sig_type=std_logic lab=NCG}
 C {devices/lab_pin.sym} 240 -100 0 0 {name=lMNDg sig_type=std_logic lab=NCG}
 C {devices/lab_pin.sym} 280 -70 0 1 {name=lMNDs sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 280 -100 0 1 {name=lMNDb sig_type=std_logic lab=GND}
-C {sg13g2_pr/rhigh.sym} 260 100 0 0 {name=RMB w=0.5e-6 l=33e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 100 0 0 {name=RMB w=0.5e-6 l=100e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 70 0 0 {name=lRMBp sig_type=std_logic lab=REPM}
 C {devices/lab_pin.sym} 260 130 0 0 {name=lRMBm sig_type=std_logic lab=GND}
-T {100k keeps QR2 on with the replica off} 300 30 0 0 0.2 0.2 {}
+T {300k keeps QR2 on with the replica off} 300 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 300 0 0 {name=CRM model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 270 0 0 {name=lCRMp sig_type=std_logic lab=REPM}
 C {devices/lab_pin.sym} 260 330 0 0 {name=lCRMm sig_type=std_logic lab=GND}
