@@ -18,7 +18,7 @@ xrngs RNG RUN RNGS VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * operating-point hints on the nets between the blocks
-* They put Newton's first step near the enabled state, so no cell starts from zero current.
+* Values of the enabled high range at tt. Nets inside pw_array get none, because extraction renames them.
 .nodeset v(enl)=1.2 v(enh)=3.3 v(rng)=1.2 v(kill)=0 v(run)=3.3 v(lgb)=0 v(ng)=0.81 v(pg)=2.2
 .nodeset v(xshift.n1)=0 v(xshift.n2)=3.3 v(xshift.down)=0 v(xshift.yb)=0 v(xshift.ab)=0
 .nodeset v(xbufen.ab)=0 v(xbufrng.ab)=0
