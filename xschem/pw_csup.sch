@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 2120 -610 0 1 {name=lMINd sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2080 -580 0 0 {name=lMINg sig_type=std_logic lab=ENH}
 C {devices/lab_pin.sym} 2120 -550 0 1 {name=lMINs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2120 -580 0 1 {name=lMINb sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -580 0 0 {name=MCB l=0.45u w=20u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -580 0 0 {name=MCB l=0.45u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2320 -610 0 1 {name=lMCBd sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 2280 -580 0 0 {name=lMCBg sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2320 -550 0 1 {name=lMCBs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2320 -580 0 1 {name=lMCBb sig_type=std_logic lab=GND}
-T {VCS crowbar while ENH is low. A fast VCC ramp drags GATE through the Miller cap and turns the pass device on, so the crowbar takes that current and holds the line near ground} 2080 -500 0 0 0.2 0.2 {}
+T {VCS crowbar while ENH is low. A fast VCC ramp drags GATE through the Miller cap and turns the pass device on, so the crowbar takes that current and holds the line near ground. It is 2u wide, because a 20u crowbar made the DC solve fail at some corners} 2080 -500 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 200 400 0 0 {name=hints only_toplevel=false value=".nodeset v(vcs)=2.93 v(c1)=2.07 v(gate)=2.37 v(enb)=0 v(ref)=1.37 v(sense)=1.38 v(tail)=0.49
 .nodeset v(n1)=2.0 v(n2)=2.02 v(n3)=1.08 v(rd)=1.68"}
