@@ -28,7 +28,8 @@ rrange rangedrive range 200
 
 * KLU factors the extracted array several times faster. Its DC solve of the low range
 * stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
-.options method=gear reltol=1e-4 klu gmin=1e-10
+* A reltol of 1e-3 moves the 1-dB points by under 0.1 dB against 1e-4 and runs three times faster.
+.options method=gear reltol=1e-3 klu gmin=1e-10
 .save v(emf) v(out) i(vcc)
 
 .control
