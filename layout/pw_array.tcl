@@ -6,7 +6,7 @@ set cascode_nx 3
 set r1_w 14.3
 set r1_l 0.5
 set r1_m 2
-set r2_w 4.85
+set r2_w 5.3
 set r2_l 0.5
 set switch_w 150
 set switch_l 0.13
@@ -14,9 +14,9 @@ set switch_ng 30
 set damp_w 16
 set damp_l 0.13
 set damp_ng 4
-set rl_w 3.4
+set rl_w 8
 set rl_l 0.5
-set cl_side 3.1
+set cl_side 4.5
 set rg_w 0.5
 set rg_l 20
 set rd_w 20
@@ -181,7 +181,7 @@ proc draw_cell {k} {
     rect m2 [expr {$centre + 0.1}] [expr {$rl_y + 0.3}] [expr {$centre + 0.61}] [expr {$damp_y - 1.0}]
     place sg13g2::rppd xrl$k $rl_x [expr {$rl_y - 0.68}] w $rl_w l $rl_l b 0 bar 0 guard 0
     set cl_y [expr {$rl_y - 2.4}]
-    set cl_x [expr {$centre - 3.0}]
+    set cl_x [expr {$centre - 1.45 - $cl_side / 2.0}]
     rect m2 [expr {$centre - 0.4}] $cl_y [expr {$centre + 0.4}] [expr {$rl_y - 0.4}]
     drop $centre $cl_y 2
     place sg13g2::cap_cmim xcl$k [expr {$cl_x - $cl_side / 2.0 - 0.6}] [expr {$cl_y - $cl_side / 2.0 - 0.6}] \

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 420 -350 0 1 {name=l8 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R1 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l11 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l12 sig_type=std_logic lab=TAP}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R2 w=5.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l14 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M1 l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l32 sig_type=std_logic lab=DAMP}
-C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RL w=3.4e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RL w=8e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l33 sig_type=std_logic lab=DAMP}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l34 sig_type=std_logic lab=DAMPC}
-C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CL model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CL model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l35 sig_type=std_logic lab=DAMPC}
 C {devices/lab_pin.sym} 200 90 0 0 {name=l36 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RD w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=5}
@@ -66,12 +66,13 @@ T {Nx=3 cascode} 460 -540 0 0 0.2 0.2 {}
 T {Nx=4 lowers re and hi-injection} 460 -390 0 0 0.2 0.2 {}
 T {no base resistor, so the far cells keep their drive at 35 GHz} 460 -300 0 0 0.2 0.2 {}
 T {7 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
-T {41.2 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
+T {37.7 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
 T {150u puts Ron near 4 ohm with 1.2 V on the gate} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
 T {low-range input damping, on when RNG is low} 260 -240 0 0 0.2 0.2 {}
 T {The switch's off capacitance across R2 gives the base a negative real part in the low range,} 260 -140 0 0 0.2 0.2 {}
-T {so M2 puts 58 ohm and 16 fF on the base there. Off in the high range, it adds only capacitance.} 260 -120 0 0 0.2 0.2 {}
+T {so M2 puts 25 ohm and 31 fF on the base there. Off in the high range, it adds only capacitance.} 260 -120 0 0 0.2 0.2 {}
+T {Its loss near 35 GHz also offsets the drawn switch's finger metal on TAP, which bypasses R2.} 260 -100 0 0 0.2 0.2 {}
 T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
 T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
 T {460 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}
