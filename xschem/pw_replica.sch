@@ -69,17 +69,17 @@ C {sg13g2_pr/rppd.sym} 580 300 0 0 {name=RE2 w=14.3e-6 l=0.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 580 270 0 0 {name=lRE2p sig_type=std_logic lab=RE0}
 C {devices/lab_pin.sym} 580 330 0 0 {name=lRE2m sig_type=std_logic lab=RTAP}
 T {range degeneration} 860 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 900 -900 0 0 {name=RF1 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -900 0 0 {name=RF1 w=5.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -930 0 0 {name=lRF1p sig_type=std_logic lab=RTAP}
 C {devices/lab_pin.sym} 900 -870 0 0 {name=lRF1m sig_type=std_logic lab=RF0}
 T {four times R2} 940 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=RF2 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=RF2 w=5.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=lRF2p sig_type=std_logic lab=RF0}
 C {devices/lab_pin.sym} 900 -670 0 0 {name=lRF2m sig_type=std_logic lab=RF1}
-C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=RF3 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=RF3 w=5.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -530 0 0 {name=lRF3p sig_type=std_logic lab=RF1}
 C {devices/lab_pin.sym} 900 -470 0 0 {name=lRF3m sig_type=std_logic lab=RF2}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RF4 w=4.85e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RF4 w=5.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=lRF4p sig_type=std_logic lab=RF2}
 C {devices/lab_pin.sym} 900 -270 0 0 {name=lRF4m sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MS l=0.13u w=37.5u ng=8 m=1 as=8.53p ad=7.13p ps=50.52u pd=40.54u model=sg13_lv_nmos spiceprefix=X
@@ -108,16 +108,16 @@ T {same length as RE1, its width over 3.75} 1260 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1220 -440 0 0 {name=RR2 w=3.81e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=lRR2p sig_type=std_logic lab=RR0}
 C {devices/lab_pin.sym} 1220 -410 0 0 {name=lRR2m sig_type=std_logic lab=RRTAP}
-C {sg13g2_pr/rppd.sym} 1220 -240 0 0 {name=RQ1 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -240 0 0 {name=RQ1 w=1.41e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=lRQ1p sig_type=std_logic lab=RRTAP}
 C {devices/lab_pin.sym} 1220 -210 0 0 {name=lRQ1m sig_type=std_logic lab=RQ0}
-C {sg13g2_pr/rppd.sym} 1220 -40 0 0 {name=RQ2 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -40 0 0 {name=RQ2 w=1.41e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=lRQ2p sig_type=std_logic lab=RQ0}
 C {devices/lab_pin.sym} 1220 -10 0 0 {name=lRQ2m sig_type=std_logic lab=RQA}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=RQ3 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=RQ3 w=1.41e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=lRQ3p sig_type=std_logic lab=RQA}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=lRQ3m sig_type=std_logic lab=RQB}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=RQ4 w=1.29e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=RQ4 w=1.41e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=lRQ4p sig_type=std_logic lab=RQB}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=lRQ4m sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 560 0 0 {name=MSR l=0.13u w=10u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_lv_nmos spiceprefix=X
