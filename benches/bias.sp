@@ -50,6 +50,10 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
+* The DC solve steps gmin through the level shifter's flip, and at the cold corners that path stalls
+* unless the junction gmin is 1e-10 and every node has 10 pS to ground. Neither moves a margin.
+.options gmin=1e-10 rshunt=1e11
+
 .control
 set num_threads=1
 set wr_vecnames
