@@ -76,3 +76,37 @@ Magic's MOS generator with its guard ring put pSD within 0.30 um of the switch's
 The first feeds were 2.6 um squares up the stack with a 6 um TopMetal2 landing and a bridge to the base resistor, and extracted to 3.86 fF on the base landing and 4.91 fF on the collector landing. Each feed now stands on the device's terminal bar with every level at its via's smallest size, which extracted to 1.94 fF and 3.02 fF at tt with the previous cell.
 
 On the extracted array the compression bench took 115 s at slow_hot against 35 s on the schematic, because the 339 extracted capacitors add about 380 equations and the default solver's factor time grows tenfold. KLU brought a cut-down copy from 20 s to 6.8 s with the same waveform, so the transient decks use it. The kit notes say KLU breaks .noise, so the noise deck keeps the default solver.
+
+## The damping switch's finger metal made the low range peak
+
+On the extracted array the low range rose toward 35 GHz (flat_lo 1.58 dB at tt, 2.05 dB at fast_cold) where the schematic fell slightly. TAP carries about 40 fF in the layout, 23 to 25 fF of it the 30-finger range switch's own finger metal, and that bypasses R2 at high frequency. Deleting only the TAP capacitors in a copy of the tt run brought S21 at 35 GHz from 6.11 to 4.91 dB. The metal cannot shrink, because partial diffusion contacts fail V1.c with the generator's vias. The low range's base damping now takes out the peak: CL is 4.5 um (31 fF, was 15 fF) and RL 25 ohm (was 58.7 ohm), and R2 went from 41.2 to 37.7 ohm to put the low range back in the middle of its window. On the extracted array flat_lo is now 0.49 to 0.93 dB over the corners. With CL 4 um and R2 5.1 um instead, the bragg bench's VBB search landed on a state with every cell off at slow_hot, so that variant was dropped.
+
+## The damping switch's well is in no simulation
+
+The damping PMOS sits in an NWell tied to B. Its junction to the substrate is in neither the PMOS model nor Magic's extraction rules for the kit. With the kit's isolation-well diode model as an upper estimate it is 10.8 fF per tap at 0.89 V reverse. In copies of the extracted runs with 10.8 fF added on each B landing, the tt figures moved from 12.08 to 11.83 dB (s21_hi), 59.7 to 55.4 GHz (bw_hi), -20.5 to -17.7 dB (S11) and 64.4 to 61.3 GHz (low-range Bragg frequency). At slow_hot flat_hi went from 1.36 to 1.65 dB and the low-range Bragg frequency from 62.8 to 60.0 GHz, and at slow_cold to 59.6 GHz, under the project's 60 GHz row. Every binding row still holds with the estimate. A measured or modelled well capacitance is needed before the Bragg rows can be trusted to 5%.
+
+## The replica copied the old cell
+
+pw_bias holds the cell current with a quarter-scale replica, so every change of the cell's emitter network must go into the replica too. With the old replica each resized cell ran near 3.5 mA and every gain rose by about 0.35 dB. The replica now has no base resistor, R1 and R2 at four times the cell's, and a switch of a quarter width, and its emitter reference is the same network at 3.75 times.
+
+## A saturated replica wound VBB up
+
+The first replica loop sensed the replica's collector current. A replica pushed into saturation by a low VCAS reads as too little current, so the loop drove VBB to the follower's limit. That is a second DC state (cells saturated, VCC near 43 mA) that gmin stepping can land in, and it was the 43 mA peak of the start-up. The loop now compares the replica's emitter with 200 uA in a 3.75 times scaled copy of its degeneration, through a two-stage amplifier, and the line-good hold stays on the amplifier's output. The amplifier's first NMOS loads (4u/2u) pushed the PMOS pair into triode and the cells ran at 2.1 mA, so the loads are now 20u/1u and the pair's bulk is on VCC.
+
+## The range gate level from VCC
+
+The range switches' gates come from a 20 uA delta-Vbe reference on VCC through a Vbe multiplier, and an inverter powered from that level chooses between it and ground. RNGS is 1.143 to 1.156 V over the corners and does not move with VDDL. The delta-Vbe core first settled at 1 uA, because the kit's npn13G2 symbol drops m=, so the eight-unit device is now Nx=8.
+
+## The start-up waited and overshot
+
+After EN the line used to wait about 400 ns near 0.2 V and then overshoot. Cutting the ISUP filter from 125 ns to 8 ns removed the wait but let the line shoot to VCC before the clamp acted (C1 3.07 V at VCC 3.6 V), so the pass gate's pull-down went from 8 units to 3, which slews the line at about 20 V/us. The kick capacitors on the mirror lines left every mirror 25% high for 300 ns and the ceiling with it, so they are gone and the mirror devices are shorter. A step of the VCAS amplifier's tail kicked the floating replica middle node to 1.55 V at slow_cold, which a 1 pF cmim on that node fixed. At tt the line is now up 300 ns after EN and C1 peaks at 2.07 V against 1.97 V settled. Most of the remaining start-up is the replica loop's ramp after the hold releases, about 3 to 4 V/us, because with the replica off the loop's error is only the 60 mV reference.
+
+## The DC solution still steps gmin
+
+Every operating point still starts with dynamic gmin stepping. In a copy of the plain deck at tt the solve converges directly with the VCAS amplifier's PMOS follower replaced by an ideal one, and with an ideal enable in place of the level shifter, so the follower and the shifter's flip during gmin stepping are where Newton stalls. More iterations (itl1=300) and more gmin or source steps did not help. Resistive loads on ENH (the line-good pull-up and the reference's start-up resistor) and a 20u VCS crowbar each broke the gmin path at some corners, so both resistors hang from RUN and the crowbar is 2u. KLU, which the transient decks need for speed on the extracted array, stalls in the low range's DC solve at slow_hot where the default solver converges. A junction gmin of 1e-10 let both converge, and with 10 pS on every node (rshunt) the bias bench also converges at slow_cold and fast_cold with the same margins (65.12 degrees at slow_cold either way). The benches carry those options. The plain deck carries none, by design.
+
+The mismatch run at tt gave 28 of 30 samples with these options. Sample 12 converges with other options, but at 18.7 mA in the high range against 20.9 mA in the low range, which looks like a second DC state and is not understood yet.
+
+## The transient benches ran long on the extracted array
+
+The compression bench took 245 s at slow_hot on the extracted array with the default solver, 136 s with KLU, and 28 s with reltol 1e-3 and ten 0.8 ns levels instead of 1.5 ns. The 1-dB points moved by under 0.1 dB against reltol 1e-4. The same reltol in the function bench moved the gain by 0.4 dB, because that deck's 200 ps step limit lets the tone windows run coarse, so the function and headroom benches keep 1e-4.
