@@ -26,10 +26,9 @@ vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
 
-* KLU factors the extracted array several times faster. Its DC solve of the low range
-* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
 * A reltol of 1e-3 moves the 1-dB points by under 0.1 dB against 1e-4 and runs three times faster.
-.options method=gear reltol=1e-3 klu gmin=1e-10
+* KLU would be faster again, but its DC solve stalls at one corner or another.
+.options method=gear reltol=1e-3
 .save v(emf) v(out) i(vcc)
 
 .control
