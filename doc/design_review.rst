@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan.
+The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, and H1 to H5 from the plan for the corners and the layout. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array, the same run as the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - With EN low at VCC 3.6 V the line sits at VCC and one HBT of each stack holds at least 1.8 V.
      - high
      - Collector supply block that is off whenever the mirror is off, with an rhigh bleed.
-     - headroom bench, every state at VCC 3.6 V: 1.31 to 1.48 V at three corners, 1.66 V at slow_hot during the VDDL-first start-up (open)
+     - headroom bench, every state at VCC 3.6 V: 1.28 V (fast_cold) to 1.45 V (slow_hot) on the extracted array
    * - R2
      - At fast_cold and 3.6 V the -6 dBm output swing takes the upper HBT past 1.5 V.
      - high
@@ -25,37 +25,37 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The replica and its follower see 1.6 to 2.6 V.
      - high
      - Cascoded replica, loop closed through sg13_hv devices, no HBT collector on VCC.
-     - headroom bench reads QR1, QR2 and QL of pw_bias; bias bench gives 73 deg or more on the replica loop
+     - headroom bench reads every HBT of the bias leaves; bias bench gives 59.9 deg or more on the replica loop
    * - R4
      - The switch's off capacitance across R2 gives the base a negative input resistance.
      - high
-     - No capacitor across R1, a 70 ohm rppd series base resistor and a floating 10k gate keep the input real part positive.
-     - cell bench: lowest input real part 58.6 ohm and mu 1.030 at tt
+     - No capacitor across R1. A 25 ohm and 31 fF damping branch, switched onto the base by a PMOS in the low range only, and a 10k floating gate keep the input real part positive.
+     - cell bench: mu 1.11 to 1.13 and K 2.6 or more in both ranges at every corner, lowest input real part per range printed
    * - R5
      - The gain budget misses the high range at slow_hot and the low-range spread exceeds its window.
      - high
-     - R1 of 5.6 ohm plus Ron, R2 of 55.6 ohm, Nx=4 lower HBT, short rppd.
-     - cell bench gm and emitter impedance per corner; sparam bench: 8.82 dB high range at slow_hot (open), low range 3.03 to 5.30 dB
+     - R1 of 7.0 ohm with a 150 um switch (Ron 4 to 5 ohm), R2 of 37.7 ohm, Nx=4 lower HBT, short rppd.
+     - sparam bench on the extracted array: high range 10.46 dB or more, low range 3.39 to 5.52 dB
    * - R6
      - rsil's temperature coefficient lifts the 2 GHz gain at slow_hot.
      - high
-     - rsil plus rppd terminations near 46 ohm.
-     - sparam bench S21 at 2, 10 and 35 GHz: 10.55, 8.82 and 5.56 dB at slow_hot
+     - Terminations of short rppd alone (50.2 ohm base, 44.4 ohm collector), whose head resistance has no process corner (G1).
+     - sparam bench S21 at 2, 10 and 35 GHz: 10.56, 10.46 and 9.20 dB at slow_hot on the extracted array
    * - R7
      - The degenerated Cin is half the first estimate.
      - medium
-     - Pads sized from the cell bench's Cin (24 fF high range, 15 fF low range at tt).
+     - Pads sized from the cell bench's Cin and the extracted feeds.
      - bragg bench
    * - R8
      - VDDL 1.08 V against VCC 3.6 V is in no corner, and the shifter has no state with VDDL down.
      - medium
      - Function rows at both ends of VDDL, an explicit pull-down in the shifter.
-     - function bench at VDDL 1.08 and 1.32 V: 0.6 dB apart at slow_hot, main_hi missed there (8.79 dB)
+     - function bench at VDDL 1.08 and 1.32 V: within 0.001 dB at every corner, main_hi 10.41 dB or more
    * - R9
      - A large input coupling capacitor sets start-up and range settling.
      - low
      - 100 pF bench DC block, settling given as 5.3 x 100 ohm x C.
-     - function bench start-up: 627 to 791 ns over the corners with 100 pF
+     - function bench start-up: 727 to 828 ns over the corners with 100 pF
    * - R10
      - A DC-coupled source at 0 V pulls the base line down.
      - low
@@ -89,8 +89,8 @@ The plan was reviewed before circuit work by working concrete cases through it. 
    * - F3
      - Each cell's 1.5 kohm and 0.5 pF collector shunt loads the collector line with about 250 ohm, which costs near 0.4 dB of S21.
      - medium
-     - None for the first cut. When the corners close, damping at the cascode base is weighed against it.
-     - sparam S21 at 10 GHz with and without the shunt, once outside CI (not run yet)
+     - Kept at 455 ohm. With the base resistor gone the high range's mu needs output loss, and damping at the cascode base lowered mu.
+     - cell bench mu; substitutions in the design notes (mu 0.96 with 1.5 kohm); the planted fault that drops the shunt fails mu_cell
    * - F4
      - The constant-Q inductor ladder tilts from 1.10 L at 1 GHz to 0.905 L at 100 GHz.
      - low
@@ -99,10 +99,70 @@ The plan was reviewed before circuit work by working concrete cases through it. 
    * - F5
      - With ideal bias the high range was already short of bandwidth at slow_cold (33.5 GHz) and the low range had 0.15 dB of margin at slow_hot.
      - high
-     - Open for the corners work: end sections, the base resistor's pole with Cin, the collector shunt, and the low range's placement in its window.
-     - sparam bench at every corner: bw_hi 32.3 GHz at slow_cold and 21.9 GHz at slow_hot, s21_lo 3.03 dB at slow_hot (open)
+     - Closed by G1 to G3.
+     - sparam bench on the extracted array: bw_hi 50.4 GHz or more, s21_lo 3.39 to 5.52 dB
    * - F6
      - The high range's gain follows VDDL through the switch's gate drive (0.6 dB from 1.08 to 1.32 V at tt with ideal bias).
      - medium
-     - Open for the corners work: count it in the budget, or drive the gate from a level that VDDL does not set.
-     - main_hi at both ends of VDDL
+     - The switches' gate level (RNGS, 1.14 to 1.16 V) comes from a reference on VCC, and RNG only chooses.
+     - main_hi at both ends of VDDL: identical within 0.001 dB at every corner
+   * - G1
+     - The terminations moved 17% each way over the corners, against the lines' image impedance, and the slow_hot edge fell to 21.9 GHz.
+     - high
+     - Short rppd terminations, no rsil share (any rsil share widened the mismatch), plain half sections at the ends.
+     - sparam bench flat_hi_db and flat_lo_db: 1.42 and 0.93 dB at most on the extracted array
+   * - G2
+     - The range switch's Ron (17 to 21 ohm) was most of the high range's degeneration, so the high range spread 4.2 dB.
+     - high
+     - 150 um switch with R1 raised to 7.0 ohm, gate level from VCC.
+     - s21_hi 10.46 to 13.58 dB; main_hi at both ends of VDDL
+   * - G3
+     - The 70 ohm base resistor halved cell 6's drive at 35 GHz.
+     - high
+     - Base resistor removed, low-range input held by the switched damping branch.
+     - cell bench K and mu; sparam edge 50.4 GHz or more on the extracted array
+   * - G4
+     - The DC solution needed deck-level hints and failed in 4 of 30 mismatch samples.
+     - high
+     - Hints inside the bias and supply leaves and pocketwave, none inside pw_array. Replica loop on the emitter, so a saturated replica has no second state. Benches carry gmin and node-shunt options as a stopgap.
+     - open: 28 of 30 mismatch samples, and the plain deck fails at fast_cold (signoff/pending)
+   * - G5
+     - VCAS left the input HBT at zero collector-base voltage.
+     - medium
+     - VCAS servo on the replica's own middle node, 4% of the stack above the midpoint.
+     - sparam bench Vce split: upper 0.86 to 1.00 V, lower 0.87 to 1.00 V
+   * - G6
+     - The VCAS amplifier rang with no measured margin, and the start-up waited 400 ns and overshot.
+     - high
+     - VCAS amplifier compensated and measured, ISUP filter cut, pass gate slewed, mirror kicks removed.
+     - bias.pm_deg over three loops: 59.9 deg or more; start-up 727 to 828 ns; vce_max 1.45 V or less
+   * - G7
+     - The figures that already held were to be measured again after the rework.
+     - low
+     - None needed.
+     - every row on the extracted array at every corner
+   * - H1
+     - Probes of nets inside the cells fail once the array is extracted.
+     - high
+     - M1 to M6 and E1 to E6 are ports of pw_array, labelled in its layout.
+     - headroom and sparam benches on the extracted array
+   * - H2
+     - Hints on the cells' HBT thermal nodes are lost at extraction.
+     - high
+     - No hint names a node inside pw_array.
+     - every bench on the extracted array; mismatch and plain deck still open (G4)
+   * - H3
+     - The VCAS offset was given three ways.
+     - medium
+     - The middle node sits slightly above the midpoint.
+     - headroom bench: 1.45 V or less at VCC 3.6 V
+   * - H4
+     - rhigh moves the same way as rsil at the locked corner pairs.
+     - medium
+     - Terminations of short rppd alone.
+     - sparam edge and flatness at every corner
+   * - H5
+     - A wider switch and a smaller base resistor together break the low range's stability.
+     - high
+     - The damping branch switched in for the low range only.
+     - cell bench K, mu and lowest input real part in both ranges
