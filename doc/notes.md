@@ -73,7 +73,7 @@ The low range spreads 2.06 dB against its 3 dB window. Of that, 0.66 dB is R2's 
 
 Magic's MOS generator with its guard ring put pSD within 0.30 um of the switch's gates (pSD.j), so the switch is drawn without a guard and tied to the substrate 1.2 um to its left. A ptap painted as contacts alone left Activ and pSD flush with the cuts (Cnt.c, Cnt.g2). A Metal2 start 5 nm above the collector shunt's terminal bar split the SHUNT net, which LVS found in every cell. A second Magic run loaded the .mag saved by the first, whose generated subcells were not on disk, and wrote no GDS, so the script no longer saves a .mag and the Makefile fails when Magic writes none. Magic writes rppd without EXTBlock, and the step that adds it first drew 0.2 um on every side, which its test caught; with the kit's 0.61 um along the resistor, the stacked rows of R1 and RD came 0.16 um apart (EXTB.b), so gaps under 0.32 um are now closed.
 
-The first feeds were 2.6 um squares up the stack with a 6 um TopMetal2 landing and a bridge to the base resistor, and extracted to 3.86 fF on the base landing and 4.91 fF on the collector landing. Each feed now stands on the device's terminal bar with every level at its via's smallest size, which extracted to 1.94 fF and 3.02 fF at tt with the previous cell.
+The first feeds were 2.6 um squares up the stack with a 6 um TopMetal2 landing and a bridge to the base resistor, and extracted to 3.86 fF on the base landing and 4.91 fF on the collector landing. Each feed now stands on the device's terminal bar with every level at its via's smallest size, which extracted to 1.94 fF and 3.02 fF at tt with the previous cell. With the resized cell the base feed stands on the input HBT's base bar, and the damping PMOS's source strap joins it on Metal3, so the base landing now carries 6.33 fF, 2.8 fF of it the PMOS's interleaved source and drain metal. Magic's ntap type writes a buried layer over the whole well (NBL.a, Act.d), so the PMOS's well tie is drawn as nsd and nsc. Partial diffusion contacts would have cut the PMOS's metal by a third, but the generator's offset vias then failed V1.c and left the well tie open, so the contacts stay full.
 
 On the extracted array the compression bench took 115 s at slow_hot against 35 s on the schematic, because the 339 extracted capacitors add about 380 equations and the default solver's factor time grows tenfold. KLU brought a cut-down copy from 20 s to 6.8 s with the same waveform, so the transient decks use it. The kit notes say KLU breaks .noise, so the noise deck keeps the default solver.
 
