@@ -105,7 +105,7 @@ After EN the line used to wait about 400 ns near 0.2 V and then overshoot. Cutti
 
 Every operating point still starts with dynamic gmin stepping. In a copy of the plain deck at tt the solve converges directly with the VCAS amplifier's PMOS follower replaced by an ideal one, and with an ideal enable in place of the level shifter, so the follower and the shifter's flip during gmin stepping are where Newton stalls. More iterations (itl1=300) and more gmin or source steps did not help. Resistive loads on ENH (the line-good pull-up and the reference's start-up resistor) and a 20u VCS crowbar each broke the gmin path at some corners, so both resistors hang from RUN and the crowbar is 2u. KLU, which the transient decks need for speed on the extracted array, stalls in the low range's DC solve at slow_hot where the default solver converges. A junction gmin of 1e-10 let both converge there, but with the next change of the cell the same deck stalled at tt and fast_cold instead. Sixteen copies of the four failing runs (compression at tt and fast_cold, bias at tt and slow_hot) with gmin of 1e-9 or 1e-10 and rshunt of 1e9 or 1e10 each failed somewhere, on no pattern. So the options are a stopgap, chosen per bench and run at every corner: the bias bench has gmin 1e-9 and 100 pS on every node, the sparam bench gmin 1e-10 and 10 pS, the function and headroom benches KLU with gmin 1e-10, and the compression bench the default solver with no extra option (102 s at slow_hot on the extracted array, over the 60 s a bench should take). None of them moved a figure we read (the bias bench gave 65.12 degrees at slow_cold with and without the shunts). The plain deck carries no option, by design, and fails at fast_cold.
 
-The mismatch run at tt gave 28 of 30 samples with these options. Sample 12 converges with other options, but at 18.7 mA in the high range against 20.9 mA in the low range, which looks like a second DC state and is not understood yet.
+The mismatch rows have had three recorded attempts. First, the hints moved into the leaves, the replica loop moved to the emitter, the loads came off ENH and the crowbar shrank, which gave 26, 27, 26 and 27 of 30 in four runs, failing on other samples each time. Second, the sparam bench's gmin of 1e-10 and 10 pS node shunts, which gave 28 of 30 (samples 12 and 14 fail). Third, copies of those two samples with gmin of 1e-9 or 1e-10 and rshunt of 1e9 or 1e10, of which every setting failed one sample or the other. The mismatch run at tt gave 28 of 30 samples with the committed options. Sample 12 converges with other options, but at 18.7 mA in the high range against 20.9 mA in the low range, which looks like a second DC state and is not understood yet.
 
 ## The transient benches ran long on the extracted array
 
