@@ -15,7 +15,7 @@ cblk blk in 100p
 vbb vbb 0 dc 0.95
 vcc line 0 dc {min(2.5, vdd - 1.1)}
 vcas vcas 0 dc {0.5*min(2.5, vdd - 1.1) + 0.65}
-* range switch gate at the 1.2 V level made from VCC
+* range switch gate at 1.2 V, the upper bound of the level that pw_rngs makes from VCC
 vrng rng 0 dc 1.2
 rc1 c1 line 1m
 rc2 c2 line 1m

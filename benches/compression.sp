@@ -25,7 +25,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-
 * A reltol of 1e-3 moves the 1-dB points by under 0.1 dB against 1e-4 and runs three times faster.
 * KLU would be faster again, but its DC solve stalls at one corner or another.
 .options method=gear reltol=1e-3

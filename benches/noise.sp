@@ -32,7 +32,6 @@ videal idealin 0 dc 0 ac 1
 rideal idealin idealout 1k
 rtie idealout 0 1k
 
-
 .control
 set num_threads=1
 set wr_vecnames
