@@ -110,3 +110,7 @@ The mismatch rows have had three recorded attempts. First, the hints moved into 
 ## The transient benches ran long on the extracted array
 
 The compression bench took 245 s at slow_hot on the extracted array with the default solver and 1.5 ns levels, 136 s with KLU, and 28 s with KLU, reltol 1e-3 and ten 0.8 ns levels. The 1-dB points moved by under 0.1 dB against reltol 1e-4. Because KLU's DC solve stalls (above), the bench now runs the default solver with reltol 1e-3 and the short levels, 102 s at slow_hot, which is still over the 60 s target. The same reltol in the function bench moved the gain by 0.4 dB, because that deck's 200 ps step limit lets the tone windows run coarse, so the function and headroom benches keep 1e-4 and KLU. On one core at slow_hot the function bench takes about 98 s, also over the target.
+
+## The function bench read time going backwards
+
+After KLU went into the function deck, its script stopped at tt with "time does not rise". The data held three pairs of time points that printed alike at 1.49005 us, because wrdata wrote eight digits and the solver had stepped less than 10 fs there. The transient decks now write twelve digits, and the script keeps its check that time rises.
