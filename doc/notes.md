@@ -113,4 +113,4 @@ The compression bench took 245 s at slow_hot on the extracted array with the def
 
 ## The function bench read time going backwards
 
-After KLU went into the function deck, its script stopped at tt with "time does not rise". The data held three pairs of time points that printed alike at 1.49005 us, because wrdata wrote eight digits and the solver had stepped less than 10 fs there. The transient decks now write twelve digits, and the script keeps its check that time rises.
+With the reworked bias generator in, the function bench's script stopped at tt with "time does not rise". The data held three pairs of time points that printed alike at 1.49005 us, because wrdata wrote eight digits and the solver had stepped less than 10 fs there. The transient decks now write twelve digits, and the script keeps its check that time rises.
