@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/pw_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := inductor bragg cell sparam compression function headroom bias noise
 
-.PHONY: all netlist layout layout-png sim test deps pytest signoff pending crossings clean
+.PHONY: all netlist layout layout-png sim test deps pytest model signoff pending crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -78,6 +78,12 @@ crossings: netlist layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the model's testbench at its typical-corner parameters
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_pocketwave.vvp model/tb_pocketwave.sv model/pocketwave.sv
+	cd build/model && vvp -n tb_pocketwave.vvp
+
 signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -87,7 +93,7 @@ signoff: netlist layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: deps netlist layout pytest signoff pending
+test: deps netlist layout pytest model signoff pending
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
