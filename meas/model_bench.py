@@ -34,7 +34,7 @@ RANGE_END = 2020e-9
 def tone_transconductance(time, current, base, start=0.3e-9, stop=0.6e-9):
     """Collector current over base voltage, both at the fundamental of the 10 GHz tone."""
     voltage = rf.tone_amplitude(time, base, FREQUENCY, start, stop)
-    if voltage <= 0:
+    if voltage < 1e-6:
         raise rf.MeasureError("no tone at the base")
     return rf.tone_amplitude(time, current, FREQUENCY, start, stop) / voltage
 
@@ -55,8 +55,9 @@ def step_time_constant(time, voltage, edge, end):
     """Time from the edge to 63.2% of the step, the level before the edge against the level at the end."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
-    if time[0] > edge or time[-1] < end:
+    if time[0] > edge or time[-1] < end * (1 - 1e-6):
         raise rf.MeasureError("the step response does not cover the edge and its end")
+    end = min(end, time[-1])
     start = float(np.interp(edge, time, voltage))
     final = float(np.interp(end, time, voltage))
     if abs(final - start) < 0.1:
