@@ -18,6 +18,9 @@ CELLS = 6
 FREQUENCY = 10e9
 LINE_OHM = 50.0
 TONE_LEVELS = 10
+# The enable delay is an estimate, not a block run. The whole circuit's start-up settles 627 to
+# 791 ns after EN over the corners in the function bench, and a block run of the start-up path
+# would hold most of the amplifier, so we take the upper end rounded up.
 ENABLE_DELAY_NS = 800.0
 STEP_PS = 2.0
 SPICE_TIMEOUT = 300
@@ -305,7 +308,7 @@ def run_model(folder, parameters):
     try:
         compiled = subprocess.run(command + sources, capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
         if compiled.returncode != 0:
-            raise rf.MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
+            raise rf.MeasureError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
         result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True,
                                 timeout=ICARUS_TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -358,8 +361,9 @@ def measure():
         figures[f"loss_base_{name}_db"] = blocks[f"loss_base_{name}_db"]
         figures[f"loss_coll_{name}_db"] = blocks[f"loss_coll_{name}_db"]
         figures[f"vb1db_{name}_mv"] = blocks[f"vb1db_{name}_v"] * 1e3
-        figures[f"gain_{name}_db"] = parameters[f"GAIN_{name.upper()}_DB"]
+        figures[f"passband_{name}_db"] = parameters[f"GAIN_{name.upper()}_DB"]
         figures[f"limit_{name}_v"] = parameters[f"LIMIT_{name.upper()}_V"]
+        figures[f"op1db_{name}_dbm"] = rf.dbm(parameters[f"LIMIT_{name.upper()}_V"] * tanh_fundamental(tanh_compression()))
     figures["pole_base_ghz"] = parameters["POLE_BASE_GHZ"]
     figures["pole_coll_ghz"] = parameters["POLE_COLL_GHZ"]
     figures["gate_hi_v"] = blocks["gate_hi_v"]

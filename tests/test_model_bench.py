@@ -200,3 +200,36 @@ def test_script_without_the_netlist_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def fake_tool(folder, name, text, code=0):
+    path = folder / name
+    path.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+    path.chmod(0o755)
+
+
+def test_aborted_simulation_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake_tool(tools, "ngspice", "tran simulation(s) aborted")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(rf.MeasureError, match="aborted"):
+        model_bench.run_spice("model_cell.sp", str(tmp_path))
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake_tool(tools, "ngspice", "cell run failed", code=1)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(rf.MeasureError, match="exited 1"):
+        model_bench.run_spice("model_cell.sp", str(tmp_path))
+
+
+def test_failed_compile_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake_tool(tools, "iverilog", "syntax error", code=1)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(rf.MeasureError, match="iverilog failed"):
+        model_bench.run_model(str(tmp_path), {"GAIN_HI_DB": 12.0})
