@@ -6,6 +6,7 @@
 // gain and a tanh limit. A RANGE edge moves gain and limit with the bias generator's first-order
 // settling, and the output waits an enable delay after EN once VCC, VDDL and IREF are present.
 module pocketwave #(
+  // defaults: the model bench's block runs at tt
   parameter real GAIN_HI_DB = 12.218,
   parameter real GAIN_LO_DB = 4.522,
   parameter real POLE_BASE_GHZ = 70.91,

@@ -2,6 +2,7 @@
 
 // Self-checking testbench of the pocketwave model; prints its figures as "name = value".
 module tb_pocketwave #(
+  // defaults: the model bench's block runs at tt
   parameter real GAIN_HI_DB = 12.218,
   parameter real GAIN_LO_DB = 4.522,
   parameter real POLE_BASE_GHZ = 70.91,
