@@ -53,10 +53,16 @@ build/layout/pw_array.gds: layout/pw_array.tcl layout/extblock.py build/layout/n
 layout-png: build/layout/pw_array.gds
 	$(PYTHON) layout/png.py build/layout/pw_array.gds doc/pw_array.png
 
+# The sparam run also leaves a Touchstone file of each range for system simulation.
+SIM_TOUCHSTONE := build/signoff/pocketwave.sim.sparam/spec/sparam/tt
+
 sim: netlist layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/pocketwave.toml $$bench --corner tt || exit 1; \
 	done
+	@ls $(SIM_TOUCHSTONE)/pocketwave_hi.s2p $(SIM_TOUCHSTONE)/pocketwave_lo.s2p > /dev/null || exit 1
+	@echo "Touchstone at tt: $(SIM_TOUCHSTONE)/pocketwave_hi.s2p and pocketwave_lo.s2p"
+	@echo "A full signoff run leaves them at every corner in build/signoff/pocketwave/spec/sparam/CORNER."
 
 # Crossings of the specification's ranges, once outside CI; the logs go into build/crossings
 CROSSINGS := signoff/crossings/pocketwave.toml

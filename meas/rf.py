@@ -1,4 +1,4 @@
-"""Figures from ngspice data: S-parameters, stability, band edge, compression, tones."""
+"""Figures from ngspice data: S-parameters, stability, band edge, compression, tones, and Touchstone output."""
 
 import math
 import os
@@ -204,6 +204,19 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
 
 
 # Output
+
+def write_touchstone(network, folder, stem, comments=()):
+    """Write the network as folder/stem.s2p, real and imaginary parts against frequency in Hz."""
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no folder for {stem}.s2p")
+    copy = network.copy()
+    copy.comments = "\n".join(comments)
+    copy.write_touchstone(filename=stem, dir=folder, form="ri")
+    path = os.path.join(folder, f"{stem}.s2p")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: scikit-rf wrote no file")
+    return path
+
 
 def print_figures(figures):
     for name, value in figures.items():

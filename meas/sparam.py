@@ -1,4 +1,4 @@
-"""S-parameter figures of both gain ranges from sp_hi.txt and sp_lo.txt, and the cells' Vce split from op_hi.txt and op_lo.txt."""
+"""S-parameter figures of both gain ranges from sp_hi.txt and sp_lo.txt, the cells' Vce split from op_hi.txt and op_lo.txt, and a Touchstone file of each range."""
 
 import os
 import sys
@@ -8,6 +8,7 @@ import numpy as np
 import rf
 
 RANGES = ("hi", "lo")
+TOUCHSTONE_RANGES = {"hi": "high-gain range", "lo": "low-gain range"}
 CELLS = range(1, 7)
 
 
@@ -87,7 +88,18 @@ def measure(folder):
     for name, network in networks.items():
         figures[f"s22_{name}_db"] = rf.worst_s11_db(network.flipped(), 2e9, 35e9)
 
+    write_touchstone(folder, networks)
     return figures
+
+
+def write_touchstone(folder, networks):
+    """pocketwave_hi.s2p and pocketwave_lo.s2p beside the run's data, for a system simulation."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    for name, network in networks.items():
+        comments = [f"pocketwave, {TOUCHSTONE_RANGES[name]}, 50 ohm ports (1 RFIN, 2 RFOUT)"]
+        if corner:
+            comments.append(f"corner {corner}")
+        rf.write_touchstone(network, folder, f"pocketwave_{name}", comments)
 
 
 def main():
