@@ -58,7 +58,7 @@ SIM_TOUCHSTONE := build/signoff/pocketwave.sim.sparam/spec/sparam/tt
 
 sim: netlist layout
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/pocketwave.toml $$bench --corner tt || exit 1; \
+	  signoff sim signoff/pocketwave.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@ls $(SIM_TOUCHSTONE)/pocketwave_hi.s2p $(SIM_TOUCHSTONE)/pocketwave_lo.s2p > /dev/null || exit 1
 	@echo "Touchstone at tt: $(SIM_TOUCHSTONE)/pocketwave_hi.s2p and pocketwave_lo.s2p"
