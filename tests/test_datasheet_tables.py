@@ -1,0 +1,178 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import datasheet_tables
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join("tests", "cases", "datasheet")
+CONFIG = os.path.join(CASE, "demo.toml")
+RUN = "signoff run of commit 0123abc"
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def copy_run(tmp_path):
+    build = tmp_path / "run"
+    shutil.copytree(os.path.join(CASE, "run"), build)
+    return build
+
+
+def rows(build=os.path.join(CASE, "run")):
+    """Each table line as its cells, by row name."""
+    text = datasheet_tables.tables(str(build), [CONFIG], RUN)["results"]
+    found = {}
+    for line in text.splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split(" | ")]
+        found[cells[0]] = cells
+    return found
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, "meas/datasheet_tables.py", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_every_row_in_order():
+    assert list(rows()) == ["gain_middle", "gain_last", "match_first", "match_last", "window", "headroom",
+                            "logic_supply", "cell_k", "model_error", "noise"]
+
+
+@pytest.mark.parametrize("name, corner", [("gain_middle", "slow_hot"), ("gain_last", "fast_cold")])
+def test_min_row_takes_the_lowest_in_either_order(name, corner):
+    cells = rows()[name]
+    assert cells[2] == "11.00 dB"
+    assert cells[3] == f"9.600 dB at {corner}"
+    assert cells[4] == "at least 9 dB"
+
+
+@pytest.mark.parametrize("name, corner", [("match_first", "slow_cold"), ("match_last", "fast_cold")])
+def test_max_row_takes_the_highest_in_either_order(name, corner):
+    cells = rows()[name]
+    assert cells[2] == "-20.00 dB"
+    assert cells[3] == f"-12.00 dB at {corner}"
+    assert cells[4] == "at most -7 dB"
+
+
+def test_window_row_gives_both_ends():
+    assert rows()["window"][3] == "3.400 dB at slow_hot, 5.500 dB at fast_cold"
+    assert rows()["window"][4] == "3 to 6 dB"
+
+
+def test_a_miss_is_marked():
+    cells = rows()["headroom"]
+    assert cells[2] == "1.360 V (vdd=3.6)"
+    assert cells[3] == "1.600 V at slow_hot vdd=3.6, missed"
+
+
+def test_typical_takes_the_worst_condition_at_tt():
+    cells = rows()["logic_supply"]
+    assert cells[2] == "11.90 dB (vddl=1.32)"
+    assert cells[3] == "10.40 dB at slow_hot vddl=1.08"
+
+
+def test_sources_and_run():
+    found = rows()
+    assert found["gain_middle"][5] == "extracted array" and found["gain_middle"][6] == RUN
+    assert found["cell_k"][5] == "schematic"
+    assert found["cell_k"][3] == "2.600 at fast_cold"
+    assert found["model_error"][5] == "model"
+    assert found["noise"][1] == "noise figure (stretch)"
+
+
+def test_row_not_measured_stays():
+    cells = rows()["model_error"]
+    assert cells[1] == "model against transistors \\| absolute error"
+    assert cells[2] == cells[3] == "not measured in this run"
+    assert cells[6] == ""
+    model = datasheet_tables.tables(os.path.join(CASE, "run"), [CONFIG], RUN)["model"]
+    assert model == "The model's figures are not measured in this run.\n"
+
+
+def test_model_block_fills_once_measured(tmp_path):
+    build = copy_run(tmp_path)
+    with open(build / "demo" / "spec" / "values.csv", "a") as handle:
+        handle.write("model_error,tt,0.21,dB,configured\nmodel_error,slow_hot,0.45,dB,configured\n")
+    model = datasheet_tables.tables(str(build), [CONFIG], RUN)["model"]
+    assert "| model_error |" in model and "0.450 dB at slow_hot" in model
+
+
+def test_failed_runs_are_named_from_the_report(tmp_path):
+    build = copy_run(tmp_path)
+    report = {"checks": {"spec": {"items": [
+        {"name": "model_error", "status": "error", "text": "2 of 30 runs gave no value: at tt sample 12, ngspice"}]}}}
+    (build / "demo" / "report.json").write_text(json.dumps(report))
+    assert rows(build)["model_error"][2] == "no value in this run (2 of 30 runs found none)"
+
+
+def test_datasheet_blocks_replaced_in_place(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(os.path.join(CASE, "datasheet.md"), sheet)
+    arguments = [RUN, "--build", os.path.join(CASE, "run"), "--config", CONFIG, "--datasheet", str(sheet)]
+    done = run_script(*arguments)
+    assert done.returncode == 0, done.stderr
+    first = sheet.read_text()
+    assert first.startswith("# demo\n\nText before the tables.\n")
+    assert first.endswith("<!-- model figures: end -->\n\nText after the tables.\n")
+    assert "| gain_last |" in first and RUN in first
+    assert first.index("| gain_last |") < first.index("Text between the tables.")
+
+    # a second run leaves the same file
+    assert run_script(*arguments).returncode == 0
+    assert sheet.read_text() == first
+
+
+def test_missing_marker_fails(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# demo\n\n<!-- results table: begin, generated by meas/datasheet_tables.py -->\n")
+    done = run_script(RUN, "--build", os.path.join(CASE, "run"), "--config", CONFIG, "--datasheet", str(sheet))
+    assert done.returncode == 1 and "needs exactly one" in done.stderr
+
+
+def test_missing_values_fail(tmp_path):
+    done = run_script(RUN, "--build", str(tmp_path), "--config", CONFIG, "--print")
+    assert done.returncode == 1
+    assert "datasheet tables failed" in done.stderr and "values.csv: no such file" in done.stderr
+    assert done.stdout == ""
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(datasheet_tables.TableError, match="no such configuration"):
+        datasheet_tables.tables(os.path.join(CASE, "run"), [os.path.join(CASE, "none.toml")], RUN)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("gain_last,tt,11.0x,dB,schematic", "not a number"),
+    ("gain_last,tt,11.0,dB", "4 fields, 5 expected"),
+    ("gain_last,tt,nan,dB,schematic", "no finite value"),
+    ("gain_last,tt,11.0,mV,schematic", "is in 'mV'"),
+    ("gain_other,tt,11.0,dB,schematic", "row gain_other is in no [[spec]]"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    build = copy_run(tmp_path)
+    path = build / "demo" / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    lines[4] = line
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet_tables.TableError, match=message.replace("[", "\\[").replace("]", "\\]")):
+        rows(build)
+
+
+def test_wrong_header_fails(tmp_path):
+    build = copy_run(tmp_path)
+    path = build / "demo" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("row,where,value", "row,corner,value"))
+    with pytest.raises(datasheet_tables.TableError, match="first line"):
+        rows(build)
+
+
+def test_empty_run_name_fails():
+    done = run_script(" ", "--build", os.path.join(CASE, "run"), "--config", CONFIG, "--print")
+    assert done.returncode == 1 and "the run needs a name" in done.stderr
