@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/pw_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := inductor bragg cell sparam compression function headroom bias noise
 
-.PHONY: all netlist layout layout-png sim test deps pytest signoff pending crossings clean
+.PHONY: all netlist layout layout-png sim plots datasheet test deps pytest signoff pending crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -63,6 +63,16 @@ sim: netlist layout
 	@ls $(SIM_TOUCHSTONE)/pocketwave_hi.s2p $(SIM_TOUCHSTONE)/pocketwave_lo.s2p > /dev/null || exit 1
 	@echo "Touchstone at tt: $(SIM_TOUCHSTONE)/pocketwave_hi.s2p and pocketwave_lo.s2p"
 	@echo "A full signoff run leaves them at every corner in build/signoff/pocketwave/spec/sparam/CORNER."
+
+# Datasheet plots and tables, from a finished signoff run in SIGNOFF_BUILD; RUN names that run
+SIGNOFF_BUILD ?= build/signoff
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) meas/plots.py $(SIGNOFF_BUILD)/pocketwave --run "$(RUN)"
+
+datasheet: plots
+	$(PYTHON) meas/datasheet_tables.py "$(RUN)" --build $(SIGNOFF_BUILD)
 
 # Crossings of the specification's ranges, once outside CI; the logs go into build/crossings
 CROSSINGS := signoff/crossings/pocketwave.toml
