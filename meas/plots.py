@@ -8,15 +8,16 @@ import sys
 import tomllib
 
 import matplotlib
+import numpy as np
+import skrf
 
+# no display here, so pick the file backend before pyplot loads
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-import skrf  # noqa: E402
+import matplotlib.pyplot as plt
 
-import compression  # noqa: E402
-import noise  # noqa: E402
-import rf  # noqa: E402
+import compression
+import noise
+import rf
 
 S21_CORNERS = ("tt", "slow_hot", "fast_cold")
 RANGES = {"hi": "high range", "lo": "low range"}
