@@ -1,6 +1,6 @@
 # pocketwave datasheet
 
-pocketwave is a six-cell traveling-wave driver amplifier in IHP SG13G2, a hard IP block for an optical-link transceiver. It has two static gain ranges, about 12 dB (high range) and 4.4 dB (low range) at 10 GHz at typical, and stays flat from 2 to 35 GHz in both. Six cascode npn13G2 cells sit DC-coupled between two lumped 50 ohm artificial lines of 230 pH and about 90 fF per section. Each cell's base sits directly under its base-line landing (the near-zero base feed), so the feed adds only about 6 fF to a section and the base line keeps a Bragg frequency near 70 GHz.
+pocketwave is a six-cell traveling-wave driver amplifier in IHP SG13G2, a hard IP block for an optical-link transceiver. It has two static gain ranges, at least 9 dB (high range) and 3 to 6 dB (low range), both flat from 2 to 35 GHz. Six cascode npn13G2 cells sit DC-coupled between two lumped 50 ohm artificial lines of 230 pH and about 90 fF per section. Each cell's base sits directly under its base-line landing (the near-zero base feed), so the feed adds only about 6 fF to a section and the base line keeps a Bragg frequency near 70 GHz.
 
 ```
  RFIN --L/2--+---L---+---L--- ... ---+--L/2-- Rterm -- VBB <-- pw_replica (replica loop)
@@ -13,7 +13,7 @@ pocketwave is a six-cell traveling-wave driver amplifier in IHP SG13G2, a hard I
  EN, RANGE -- pw_pinbuf (VDDL) -- pw_lshift (VCC) -- ENH to pw_enable and pw_csup
 ```
 
-Each cell carries 3 mA in both ranges. The range pin switches part of each cell's emitter degeneration, so the cells' gain changes while their current, and hence the input and output lines, stay as they are. A replica of one cell in the bias generator sets the base line's DC level (VBB) so that every cell runs at its current, and a collector supply (pw_csup) feeds the collector line from VCC and clamps it at high VCC. The pins EN and RANGE are CMOS inputs on the logic supply, and a level shifter carries EN to the VCC domain.
+Each cell carries 3 mA in both ranges. The range pin switches part of each cell's emitter degeneration, so the cells' gain changes while their current stays the same. A replica of one cell in the bias generator sets the base line's DC level (VBB) so that every cell runs at its current, and a collector supply (pw_csup) feeds the collector line from VCC and clamps it at high VCC. The pins EN and RANGE are CMOS inputs on the logic supply, and a level shifter carries EN to the VCC domain.
 
 ## Pins
 
@@ -23,7 +23,7 @@ Each cell carries 3 mA in both ranges. The range pin switches part of each cell'
 | RFOUT | RF output | | 50 ohm output, AC-coupled on chip |
 | EN | digital input | VDDL | high turns the amplifier on |
 | RANGE | digital input | VDDL | high selects the high-gain range |
-| IREF | analog input | VCC | 100 uA reference current into the pin |
+| IREF | analog input | | 100 uA reference current into the pin |
 | VCC | supply | | amplifier supply |
 | VDDL | supply | | logic supply |
 | GND | ground | | ground and substrate |
@@ -39,7 +39,7 @@ Each cell carries 3 mA in both ranges. The range pin switches part of each cell'
 | Source and load impedance | | 50 ohm | |
 | RFIN coupling capacitor, as characterized | | 100 pF | |
 
-At typical the amplifier draws 21.6 mA from VCC in the high range (71.4 mW).
+At typical VCC's current is 21.6 mA in the high range and 21.4 mA in the low range.
 
 ## Results
 
@@ -171,21 +171,21 @@ The run also contains RANGE edges in both directions and 10 GHz tones of up to -
 
 ### Operating-point hints
 
-The DC solution of the whole amplifier does not converge from the simulator's defaults, so the subcircuits carry .nodeset hints that travel with them into any deck that includes them (Design notes, "The DC solve of the whole circuit fails without hints"). The values are those of the enabled high range at tt. A hint only sets Newton's starting point and never changes the solution.
+The DC solution of the whole amplifier does not converge from the simulator's defaults, so the subcircuits carry .nodeset hints that travel with them into any deck that includes them (Design notes, "The DC solve of the whole circuit fails without hints"). The values are those of the enabled high range at tt. A hint only sets where Newton starts, but where a circuit has more than one DC state it also decides which one the solve finds.
 
-| Subcircuit | Hinted nodes |
-|---|---|
-| pocketwave | the pin logic's nets (ENL, ENH, RNG) and the shifter's and buffers' inner nodes, KILL, RUN, LGB, the mirror lines NG and PG, ISUP, VBB, VCAS, REPM, REPE, RNGS, VCS, and every cell's B, C, M and E node through the array's ports, and RFIN |
-| pw_iref | PGS, NG, PG, ISUP |
-| pw_enable | ENHD, LGS, KILL, RUN, LGB |
-| pw_replica | the replica's collector and cascode nodes, the error amplifier, the follower's gate, VBB, VBBSENSE, REPM, REPE, VCAS |
-| pw_vcas | the amplifier's inner nodes, VCAS and C1 |
-| pw_rngs | the delta-Vbe reference's nodes, VREF and STRT |
-| pw_csup | VCS, C1, the pass gate, the error amplifier, the reference and the crowbar's enable |
+| Subcircuit | Hinted nodes | Why |
+|---|---|---|
+| pocketwave | ENL, ENH, RNG, KILL, RUN, LGB, NG, PG, the level shifter's N1, N2, DOWN, YB and AB, the pin buffers' AB, ISUP, VBB, VCAS, REPM, REPE, RNGS, VCS, RFIN, and B, C, M and E of every cell | the nets between the blocks, which no leaf owns, and the cells' nodes, which cannot be hinted inside the extracted array |
+| pw_iref | PGS, NG, PG, ISUP | the mirror lines, so that the solve starts with the mirror conducting |
+| pw_enable | ENHD, LGS, KILL, RUN, LGB | the enable logic and the line-good hold in their enabled state |
+| pw_replica | REPC, FD, PGF, RC2, NCG, RBASE, REFE, ETAIL, EA, EB, CZ, VBB, VBBSENSE, REPM, REPE, VCAS | the replica, its emitter reference, its two-stage error amplifier and the VBB follower, which form one loop |
+| pw_vcas | MIDS, TAIL, OA, OB, VCAS, C1 | the VCAS amplifier's loop |
+| pw_rngs | NA, NB, SA, SB1, SB, SC, SCB, VREF, STRT | the delta-Vbe reference, which also has a state with no current, and its start-up node |
+| pw_csup | VCS, C1, GATE, ENB, REF, SENSE, TAIL, N1, N2, N3, RD | the pass device's gate, the clamp's error amplifier and reference, and the crowbar's enable |
 
-No hint names a node inside pw_array, because extraction renames its inner nets (Design review, H2). The cells' nodes are reached through the array's ports at the top level instead. The cell, the lines, the pin buffers and the level shifter carry no hints of their own.
+In the xschem leaves the hints are a code block named hints, netlisted inside the subcircuit, so they reach every deck that uses the leaf. No hint names a node inside pw_array, because extraction renames its inner nets (Design review, H2). The cells' nodes are reached through the array's ports at the top level instead. The cell, the lines, the pin buffers and the level shifter carry no hints of their own.
 
-Even with the hints, every operating point still starts with gmin stepping, and a deck with no simulator options finds no DC point at fast_cold. The testbenches carry `.options gmin=1e-10 rshunt=1e11` (sparam) or a gmin of 1e-10 with KLU (function, headroom). A deck that ramps the supplies up from 0 V in a transient, as the function testbench does, needs no DC solution of the enabled amplifier at all.
+Even with the hints, every operating point still starts with gmin stepping. A deck with no simulator options finds no DC point at fast_cold, and the sparam testbench finds none at the fast_hot crossing (Crossings, Failures). The testbenches carry `.options gmin=1e-10 rshunt=1e11` (sparam) or a gmin of 1e-10 with KLU (function, headroom). A deck that ramps the supplies up from 0 V in a transient, as the function testbench does, needs no DC solution of the enabled amplifier at all.
 
 ### S-parameter files
 
