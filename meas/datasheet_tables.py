@@ -14,6 +14,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NOT_MEASURED = "not measured in this run"
 
 # The whole-amplifier benches load the extracted array; cell and inductor are schematic benches of those blocks alone.
+# A bench missing here fails the table, so a new bench must be placed by hand.
 SOURCES = {
     "sparam": "extracted array",
     "compression": "extracted array",

@@ -176,3 +176,10 @@ def test_wrong_header_fails(tmp_path):
 def test_empty_run_name_fails():
     done = run_script(" ", "--build", os.path.join(CASE, "run"), "--config", CONFIG, "--print")
     assert done.returncode == 1 and "the run needs a name" in done.stderr
+
+
+def test_bench_of_unknown_source_fails(tmp_path):
+    config = tmp_path / "other.toml"
+    config.write_text('[[spec]]\nname = "odd"\nfigure = "mystery.gain_db"\nmin = 1\n')
+    with pytest.raises(datasheet_tables.TableError, match="bench mystery, whose source is not known"):
+        datasheet_tables.tables(str(tmp_path), [str(config)], RUN)
