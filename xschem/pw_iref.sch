@@ -24,6 +24,10 @@ C {sg13g2_pr/rppd.sym} 260 -700 0 0 {name=RISO w=0.5e-6 l=4e-6 model=rppd body=G
 C {devices/lab_pin.sym} 260 -730 0 0 {name=lRISOp sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 260 -670 0 0 {name=lRISOm sig_type=std_logic lab=NG}
 T {2k lets KILL pull NG down and settles NG in 20 ns} 300 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 140 -700 0 0 {name=RPD w=0.5e-6 l=330e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 140 -730 0 0 {name=lRPDp sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 140 -670 0 0 {name=lRPDm sig_type=std_logic lab=GND}
+T {1 Mohm pull-down, so an open IREF pin is off and never floats} 20 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -500 0 0 {name=MKN l=0.5u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -530 0 1 {name=lMKNd sig_type=std_logic lab=NG}

@@ -139,26 +139,28 @@ C {devices/lab_pin.sym} 1520 -840 0 0 {name=lMPTg sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1560 -870 0 1 {name=lMPTs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1560 -840 0 1 {name=lMPTb sig_type=std_logic lab=VCC}
 T {50 uA tail} 1580 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -640 0 0 {name=MPE1 l=1u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -640 0 0 {name=MPE1 l=4u w=80u ng=4 m=1 as=21.2p ad=15.2p ps=122.12u pd=81.52u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -610 0 1 {name=lMPE1d sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 1520 -640 0 0 {name=lMPE1g sig_type=std_logic lab=REPE}
 C {devices/lab_pin.sym} 1560 -670 0 1 {name=lMPE1s sig_type=std_logic lab=ETAIL}
 C {devices/lab_pin.sym} 1560 -640 0 1 {name=lMPE1b sig_type=std_logic lab=VCC}
 T {bulk on VCC, a higher threshold gives the loads room} 1580 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -440 0 0 {name=MPE2 l=1u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+T {The emitters sit at 35 mV, so 1 mV of offset is 3% of cell current.} 1580 -560 0 0 0.2 0.2 {}
+T {Large pair and long loads at equal gm keep the offset near 0.7 mV rms.} 1580 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -440 0 0 {name=MPE2 l=4u w=80u ng=4 m=1 as=21.2p ad=15.2p ps=122.12u pd=81.52u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -410 0 1 {name=lMPE2d sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1520 -440 0 0 {name=lMPE2g sig_type=std_logic lab=REFE}
 C {devices/lab_pin.sym} 1560 -470 0 1 {name=lMPE2s sig_type=std_logic lab=ETAIL}
 C {devices/lab_pin.sym} 1560 -440 0 1 {name=lMPE2b sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -240 0 0 {name=MNE1 l=1u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -240 0 0 {name=MNE1 l=4u w=40u ng=2 m=1 as=13.6p ad=7.6p ps=81.36u pd=40.76u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -270 0 1 {name=lMNE1d sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 1520 -240 0 0 {name=lMNE1g sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 1560 -210 0 1 {name=lMNE1s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1560 -240 0 1 {name=lMNE1b sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -40 0 0 {name=MNE2 l=1u w=20u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -40 0 0 {name=MNE2 l=4u w=40u ng=2 m=1 as=13.6p ad=7.6p ps=81.36u pd=40.76u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -70 0 1 {name=lMNE2d sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 1520 -40 0 0 {name=lMNE2g sig_type=std_logic lab=EA}
