@@ -51,8 +51,8 @@ vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
 * The DC solve steps gmin through the level shifter's flip, and that path stalls at one corner or
-* another unless the junction gmin is 1e-9 and every node has 100 pS to ground. Neither moves a margin.
-.options gmin=1e-9 rshunt=1e10
+* another unless the junction gmin is 1e-10 and every node has 10 pS to ground. Neither moves a margin.
+.options gmin=1e-10 rshunt=1e11
 
 .control
 set num_threads=1

@@ -75,4 +75,4 @@ C {sg13g2_pr/rhigh.sym} 580 -300 0 0 {name=RLP w=0.5e-6 l=136e-6 model=rhigh bod
 C {devices/lab_pin.sym} 580 -330 0 0 {name=lRLPp sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=lRLPm sig_type=std_logic lab=LGB}
 T {200k pull-up, only while enabled, and no load on ENH} 620 -370 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 60 100 0 0 {name=hints only_toplevel=false value=".nodeset v(enhd)=3.3 v(lgs)=1.0 v(kill)=0 v(run)=3.3 v(lgb)=0"}
+C {devices/code_shown.sym} 60 100 0 0 {name=hints only_toplevel=false value=".nodeset v(enhd)=3.3 v(nx)=3.28 v(lgs)=0.98 v(kill)=0 v(run)=3.27 v(lgb)=0.016"}

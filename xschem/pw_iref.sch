@@ -70,4 +70,4 @@ C {devices/lab_pin.sym} 880 -500 0 0 {name=lMP2g sig_type=std_logic lab=PGS}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=lMP2s sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=lMP2b sig_type=std_logic lab=VCC}
 T {50 uA to pw_csup} 940 -570 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 60 -100 0 0 {name=hints only_toplevel=false value=".nodeset v(pgs)=2.2 v(ng)=0.81 v(pg)=2.2 v(isup)=1.06"}
+C {devices/code_shown.sym} 60 -100 0 0 {name=hints only_toplevel=false value=".nodeset v(pgs)=2.22 v(ng)=0.818 v(pg)=2.22 v(isup)=1.06"}

@@ -80,4 +80,4 @@ C {devices/lab_pin.sym} 880 -500 0 0 {name=lMKCg sig_type=std_logic lab=KILL}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=lMKCs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=lMKCb sig_type=std_logic lab=GND}
 T {VCAS to ground when off} 940 -570 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 60 -100 0 0 {name=hints only_toplevel=false value=".nodeset v(mids)=1.1 v(tail)=2.7 v(oa)=0.96 v(ob)=1.0 v(vcas)=1.97 v(c1)=2.07"}
+C {devices/code_shown.sym} 60 -100 0 0 {name=hints only_toplevel=false value=".nodeset v(mids)=1.04 v(tail)=3.16 v(oa)=1.13 v(ob)=0.91 v(vcas)=1.91 v(c1)=1.97"}
