@@ -20,10 +20,6 @@ ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
-* The DC solve steps gmin through the level shifter's flip, which stalls in some mismatch samples
-* unless the junction gmin is 1e-10 and every node has 10 pS to ground.
-.options gmin=1e-10 rshunt=1e11
-
 .control
 set num_threads=1
 set wr_vecnames

@@ -18,15 +18,14 @@ xrngs RNG RUN RNGS VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * operating-point hints on the nets between the blocks
-* Values of the enabled high range at tt. Nets inside pw_array get none, because extraction renames them.
-.nodeset v(enl)=1.2 v(enh)=3.3 v(rng)=1.2 v(kill)=0 v(run)=3.27 v(lgb)=0.016 v(ng)=0.818 v(pg)=2.22
+* Values at tt, enabled, on nets that do not follow RANGE. Nets inside pw_array get none, because extraction renames them.
+.nodeset v(enl)=1.2 v(enh)=3.3 v(kill)=0 v(run)=3.27 v(lgb)=0.016 v(ng)=0.818 v(pg)=2.22
 .nodeset v(xshift.n1)=0 v(xshift.n2)=3.3 v(xshift.down)=0.014 v(xshift.yb)=0 v(xshift.ab)=0
-.nodeset v(xbufen.ab)=0 v(xbufrng.ab)=0
-.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(repe)=0.0343 v(rngs)=1.148 v(vcs)=2.81
+.nodeset v(xbufen.ab)=0
+.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.81
 .nodeset v(c1)=1.97 v(c2)=1.97 v(c3)=1.97 v(c4)=1.97 v(c5)=1.97 v(c6)=1.97
 .nodeset v(b1)=0.898 v(b2)=0.898 v(b3)=0.898 v(b4)=0.898 v(b5)=0.898 v(b6)=0.898 v(rfin)=0.898
 .nodeset v(m1)=1.03 v(m2)=1.03 v(m3)=1.03 v(m4)=1.03 v(m5)=1.03 v(m6)=1.03
-.nodeset v(e1)=0.0346 v(e2)=0.0346 v(e3)=0.0346 v(e4)=0.0346 v(e5)=0.0346 v(e6)=0.0346
 
 * lines and array
 xbase RFIN B1 B2 B3 B4 B5 B6 VBB GND pw_base_line

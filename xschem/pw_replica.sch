@@ -241,9 +241,9 @@ C {devices/lab_pin.sym} 1880 730 0 1 {name=lMLRs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 700 0 1 {name=lMLRb sig_type=std_logic lab=GND}
 T {holds the cells off until the line is up} 1900 630 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 1100 0 0 {name=hints only_toplevel=false value=".nodeset v(repc)=1.87 v(fd)=3.28 v(pgf)=2.22 v(rc2)=1.85 v(ncg)=3.2
-.nodeset v(rbase)=0.898 v(refe)=0.0345 v(rtap)=0.0125 v(rrtap)=0.0125 v(rgate)=1.15 v(rgr)=1.15
+.nodeset v(rbase)=0.898
 .nodeset v(etail)=1.63 v(ea)=0.81 v(eb)=0.79 v(cz)=0.79
-.nodeset v(vbb)=0.899 v(vbbsense)=0.899 v(repm)=1.045 v(repe)=0.0343 v(vcas)=1.91
+.nodeset v(vbb)=0.899 v(vbbsense)=0.899 v(repm)=1.045 v(vcas)=1.91
 .nodeset v(xqr1.t)=8.9 v(xqr2.t)=7.2"}
-T {Values of the enabled high range at tt. The HBTs' thermal nodes (t) are hinted too,} 60 1040 0 0 0.2 0.2 {}
+T {Values at tt, enabled, on nodes that do not follow RANGE. The HBTs' thermal nodes (t) are hinted too,} 60 1040 0 0 0.2 0.2 {}
 T {because a first Newton step from ambient drives their temperature to NaN.} 60 1070 0 0 0.2 0.2 {}

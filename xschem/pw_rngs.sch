@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=lCRSp sig_type=std_logic lab=RNGS}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=lCRSm sig_type=std_logic lab=GND}
 T {1 pF, the cells follow no faster than the replica} 1260 30 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 500 0 0 {name=hints only_toplevel=false value=".nodeset v(na)=1.74 v(nb)=1.78 v(sa)=0.75 v(sb1)=0.75 v(sb)=0.69 v(sc)=0.82 v(scb)=0.74
-.nodeset v(vref)=1.15 v(rngd)=1.15 v(strt)=0.015 v(rx)=0
+.nodeset v(vref)=1.15 v(strt)=0.015
 .nodeset v(xqa.t)=0.18 v(xqb.t)=0.03 v(xqc.t)=0.19"}
-T {Values of the enabled high range at tt. The HBTs' thermal nodes (t) are hinted too,} 60 440 0 0 0.2 0.2 {}
+T {Values at tt, enabled, on nodes that do not follow RANGE. The HBTs' thermal nodes (t) are hinted too,} 60 440 0 0 0.2 0.2 {}
 T {because a first Newton step from ambient drives their temperature to NaN.} 60 470 0 0 0.2 0.2 {}
