@@ -107,6 +107,14 @@ Every operating point still starts with dynamic gmin stepping. In a copy of the 
 
 The mismatch rows have had three recorded attempts. First, the hints moved into the leaves, the replica loop moved to the emitter, the loads came off ENH and the crowbar shrank, which gave 26, 27, 26 and 27 of 30 in four runs, failing on other samples each time. Second, the sparam bench's gmin of 1e-10 and 10 pS node shunts, which gave 28 of 30 (samples 12 and 14 fail). Third, copies of those two samples with gmin of 1e-9 or 1e-10 and rshunt of 1e9 or 1e10, of which every setting failed one sample or the other. The mismatch run at tt gave 28 of 30 samples with the committed options. Sample 12 converges with other options, but at 18.7 mA in the high range against 20.9 mA in the low range, which looks like a second DC state and is not understood yet.
 
+## What the DC solve was missing
+
+Three findings closed the DC problem. First, sample 12's low current was no solver state. A transient from power-up of that sample settles at the same 14.6 mA as its DC point, with the replica's emitter 11 mV below the reference. The replica's error amplifier compares two 35 mV drops, and its NMOS mirror ran at a gm/I of 10.6 against 6.1 for the PMOS pair, so the mirror's threshold mismatch reached the input 1.7 times larger. The input offset came out near 4 mV rms, which is 12% of the cells' current. The pair is now 80u/4u and the mirror 40u/4u, at equal gm (151 uS each at tt), for about 1.2 mV rms. The replica loop's phase margin fell from 62.8 to 56.9 degrees at tt with the slower mirror pole.
+
+Second, the plain deck at fast_cold stopped in a singular matrix at the reference's isolation resistor, with IREF driven by a bare current source and no other DC path. A 1 Mohm rhigh from IREF to ground gives the pin a path, so an open IREF also reads as off. It takes 0.8 uA of the 100 uA.
+
+Third, every failed solve began with "The temperature limiting function received NaN". The first Newton step from the hints sends the HBTs' thermal nodes (t inside each npn13G2) to NaN, and gmin stepping has to recover from there. The bias leaves now hint every node at its tt value, the replica's and the range reference's thermal nodes included, and only on nodes that do not follow RANGE, because a high-range hint on RNGS, the switch gates or the emitters stopped sample 10's low-range solve. In copies of the failing runs (bias at fast_cold with its old options and with gear integration, sparam samples 10 and 18, the plain deck at fast_cold) Newton then converged directly, with the default solver and with KLU, and with no option at all. A transient from power-up of sample 18 settles at 22.8 mA, the same as its DC point. The sparam bench has dropped its options, and its 30 mismatch samples at tt now solve directly (no gmin stepping, no transient fallback, no NaN in any run.log), in 25 s for the whole run against 4.5 min before.
+
 ## The transient benches ran long on the extracted array
 
 The compression bench took 245 s at slow_hot on the extracted array with the default solver and 1.5 ns levels, 136 s with KLU, and 28 s with KLU, reltol 1e-3 and ten 0.8 ns levels. The 1-dB points moved by under 0.1 dB against reltol 1e-4. Because KLU's DC solve stalls (above), the bench now runs the default solver with reltol 1e-3 and the short levels, 102 s at slow_hot, which is still over the 60 s target. The same reltol in the function bench moved the gain by 0.4 dB, because that deck's 200 ps step limit lets the tone windows run coarse, so the function and headroom benches keep 1e-4 and KLU. On one core at slow_hot the function bench takes about 98 s, also over the target.
