@@ -54,6 +54,10 @@ rrange rangedrive range 200
 * another unless the junction gmin is 1e-9 and every node has 100 pS to ground. Neither moves a margin.
 .options gmin=1e-9 rshunt=1e10
 
+* Every ac solves its operating point again. keepopinfo writes that solution as a plot of its own,
+* so each case needs one solve, not two.
+.options keepopinfo
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -104,9 +108,23 @@ foreach case 1 2 3 4 5 6
     alter @vsupply[acmag] = 1
   end
 
-  * the loop counts only if the amplifier is enabled
+  * loop gain, positive at DC for negative feedback
+  ac dec 20 10 100e9
+  if case <= 2
+    let gain = -v(vbb)/v(vbbsense)
+  end
+  if case = 3 or case = 4
+    let gain = -v(repm)/v(repmsense)
+  end
+  if case >= 5
+    let gain = -v(c1)/v(c1sense)
+  end
+  wrdata loop_{$loop}_{$range}.txt gain
+
+  * The loop counts only if the amplifier is enabled. The operating point is the plot before the ac one.
+  setplot previous
   let icc = 0
-  op
+  let enabled = 0
   let icc = -i(vcc)*1000
   let enabled = v(enh)/v(vcc)
   echo "i_vcc_{$loop}_{$range}_ma = $&icc"
@@ -124,18 +142,6 @@ foreach case 1 2 3 4 5 6
     quit 1
   end
 
-  * loop gain, positive at DC for negative feedback
-  ac dec 20 10 100e9
-  if case <= 2
-    let gain = -v(vbb)/v(vbbsense)
-  end
-  if case = 3 or case = 4
-    let gain = -v(repm)/v(repmsense)
-  end
-  if case >= 5
-    let gain = -v(c1)/v(c1sense)
-  end
-  wrdata loop_{$loop}_{$range}.txt gain
 end
 .endc
 .end
