@@ -54,6 +54,13 @@ wrdata noise.txt inoise_spectrum
 
 * kit resistors must be noisy: compare each with an ideal resistor of the same value
 * A one-point noise sweep makes no totals plot, so these sweep two points and read the first.
+* Every op and noise run solves the whole amplifier again, so it is powered down here
+* and its all-zero operating point takes a few iterations in place of gmin stepping.
+alter vcc dc = 0
+alter vddl dc = 0
+alter iref dc = 0
+alter ven dc = 0
+alter vrange dc = 0
 foreach kind rppd rsil rhigh
   op
   let rkit = (v(polyin) - v(n_$kind))/(v(n_$kind)/1000)
