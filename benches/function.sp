@@ -15,11 +15,12 @@ ren endrive en 200
 vrange rangedrive 0 pwl(0 0 10n {vddl} 955n {vddl} 955.1n 0)
 rrange rangedrive range 200
 
-* 10 GHz tone at -20 dBm available, gated to 940-942.5 ns and 1490-1492.5 ns
+* 10 GHz tone at -20 dBm available, gated to 940-941.5 ns and 1490-1491.5 ns
 * The cells start only once the line is up, so the current settles 600 to 800 ns after EN,
 * and the range takes about 500 ns to settle through RNGS and the DC block.
-* The tone's gain settles within 0.2 ns of its edge, so a 2.5 ns burst holds 20 clean periods.
-venvelope envelope 0 pwl(0 0 940n 0 940.05n 0.06325 942.5n 0.06325 942.55n 0 1490n 0 1490.05n 0.06325 1492.5n 0.06325 1492.55n 0)
+* The gain reads within 0.002 dB of its settled value 0.2 ns after the tone starts, so a burst of
+* 1.5 ns leaves 0.5 ns to settle and ten whole periods to measure.
+venvelope envelope 0 pwl(0 0 940n 0 940.05n 0.06325 941.5n 0.06325 941.55n 0 1490n 0 1490.05n 0.06325 1491.5n 0.06325 1491.55n 0)
 bemf emf 0 v = v(envelope)*sin(2*pi*10e9*time)
 rsource emf src 50
 cblock src rfin 100p
@@ -38,7 +39,7 @@ option numdgt=12
 
 * The step limit only has to carry the quiet spans, because the truncation error
 * already holds the step near 2.5 ps inside the bursts.
-tran 5p 1493n 0 1n
+tran 5p 1492n 0 2n
 wrdata func.txt v(emf) v(out) i(vcc) i(vddl)
 .endc
 .end
