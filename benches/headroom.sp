@@ -21,7 +21,8 @@ vrange rangedrive 0 pwl(0 0 50n 0 60n {vddl} 940n {vddl} 940.1n 0 1480n 0 1480.1
 rrange rangedrive range 200
 
 * 10 GHz tones: -17 dBm (about -6 dBm out, high range), then -10 dBm in each range
-venvelope envelope 0 pwl(0 0 920n 0 920.05n 0.0892 925n 0.0892 925.05n 0.2 930n 0.2 930.05n 0 1470n 0 1470.05n 0.2 1475n 0.2 1475.05n 0)
+* Each tone's largest Vce is reached within 0.5 ns, so 1 ns of each is enough.
+venvelope envelope 0 pwl(0 0 920n 0 920.05n 0.0892 921n 0.0892 921.05n 0.2 922n 0.2 922.05n 0 1470n 0 1470.05n 0.2 1471n 0.2 1471.05n 0)
 bemf emf 0 v = v(envelope)*sin(2*pi*10e9*time)
 rsource emf src 50
 cblock src rfin 100p
@@ -66,7 +67,9 @@ while n <= $#hbts
   let n = n + 2
 end
 
-tran 10p 3100n 0 200p
+* Truncation error alone sets the step through the edges and tones, and the 2 ns limit
+* only spaces the points through the settled states.
+tran 10p 3100n 0 2n
 
 * largest Vce, the cells alone and every HBT
 let vce_cells = 0
