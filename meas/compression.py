@@ -14,6 +14,10 @@ def parse(argv):
     parser.add_argument("--start", type=float, required=True, help="start of the first window (s)")
     parser.add_argument("--window", type=float, required=True, help="length of one level (s)")
     parser.add_argument("--settle", type=float, default=0.0, help="time skipped at the start of each window (s)")
+    parser.add_argument("--short-levels", type=int, default=0,
+                        help="levels at the start of the sweep that take --short-window each in place of --window")
+    parser.add_argument("--short-window", type=float, default=0.0, help="length of one short level (s)")
+    parser.add_argument("--short-settle", type=float, default=0.0, help="time skipped at the start of a short level (s)")
     parser.add_argument("--frequency", type=float, default=10e9)
     parser.add_argument("--source-ohm", type=float, default=50.0)
     parser.add_argument("--load-ohm", type=float, default=50.0)
@@ -28,21 +32,39 @@ def level_sweep(path, options):
     out = rf.real_column(vectors, path, "v(out)", "out")
     if np.any(np.diff(time) <= 0):
         raise rf.MeasureError(f"{path}: time does not rise")
-    if options.window <= 0 or not 0 <= options.settle < options.window:
-        raise rf.MeasureError("the settle time must lie inside a positive window")
-
-    # whole windows only, the last one may be cut short by the stop time
-    count = int(np.floor((time[-1] - options.start) / options.window + 1e-6))
-    if count < 5:
-        raise rf.MeasureError(f"{path}: {max(count, 0)} whole windows, at least five are needed")
+    windows = level_windows(options, time[-1], path)
 
     source, output = [], []
-    for index in range(count):
-        begin = options.start + index * options.window
-        first, last = begin + options.settle, begin + options.window
+    for first, last in windows:
         source.append(rf.source_dbm(rf.tone_amplitude(time, emf, options.frequency, first, last), options.source_ohm))
         output.append(rf.dbm(rf.tone_amplitude(time, out, options.frequency, first, last), options.load_ohm))
     return np.array(source), np.array(output)
+
+
+def level_windows(options, end, path):
+    """The measured part (first, last) of every level that ends by the end of the data."""
+    if options.window <= 0 or not 0 <= options.settle < options.window:
+        raise rf.MeasureError("the settle time must lie inside a positive window")
+    if options.short_levels < 0:
+        raise rf.MeasureError("the count of short levels can't be negative")
+    if options.short_levels and (options.short_window <= 0 or not 0 <= options.short_settle < options.short_window):
+        raise rf.MeasureError("the short settle time must lie inside a positive short window")
+
+    windows = []
+    begin = options.start
+    for _ in range(options.short_levels):
+        windows.append((begin + options.short_settle, begin + options.short_window))
+        begin += options.short_window
+    if windows and windows[-1][1] > end:
+        raise rf.MeasureError(f"{path}: the data ends inside the short levels")
+
+    # whole windows only, the last one may be cut short by the stop time
+    count = int(np.floor((end - begin) / options.window + 1e-6))
+    for index in range(max(count, 0)):
+        windows.append((begin + index * options.window + options.settle, begin + (index + 1) * options.window))
+    if len(windows) < 5:
+        raise rf.MeasureError(f"{path}: {len(windows)} whole windows, at least five are needed")
+    return windows
 
 
 def compression(path, options, name):

@@ -42,11 +42,13 @@ def tanh_point(gain, saturation):
     return rf.dbm(middle), rf.dbm(middle) + 20 * math.log10(gain) - 1
 
 
-def write_sweep(path, stage, input_dbm, columns=("v(emf)", "v(out)")):
+def write_sweep(path, stage, input_dbm, columns=("v(emf)", "v(out)"), lengths=None):
     """A 10 GHz EMF stepping through levels, into a matched stage whose input sees half the EMF."""
     emf_amplitudes = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(input_dbm) / 10))
-    time = np.arange(0, START + len(emf_amplitudes) * WINDOW + STEP / 2, STEP)
-    index = np.clip(((time - START) // WINDOW).astype(int), -1, len(emf_amplitudes) - 1)
+    lengths = np.full(len(emf_amplitudes), WINDOW) if lengths is None else np.asarray(lengths)
+    edges = START + np.concatenate([[0.0], np.cumsum(lengths)])
+    time = np.arange(0, edges[-1] + STEP / 2, STEP)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, -1, len(emf_amplitudes) - 1)
     amplitude = np.where(index < 0, 0.0, emf_amplitudes[np.maximum(index, 0)])
     emf = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
     write_wrdata(path, "time", time, [(columns[0], emf), (columns[1], stage(emf / 2) + 1.2)])
@@ -83,6 +85,24 @@ def test_falling_levels_give_the_same_point(tmp_path):
     write_both(tmp_path, hi_levels=np.arange(hi_point[0] + 3, hi_point[0] - 25, -0.5))
     result = compression.measure(str(tmp_path), options())
     assert result["ip1db_hi_dbm"] == pytest.approx(hi_point[0], abs=0.05)
+
+
+def test_short_levels_first(tmp_path):
+    hi_point, lo_point = cubic_point(3.0, 40.0), tanh_point(1.6, 0.6)
+    hi_levels = np.arange(hi_point[0] - 25, hi_point[0] + 3, 0.5)
+    lo_levels = np.arange(lo_point[0] - 25, lo_point[0] + 3, 0.5)
+    lengths = np.where(np.arange(len(hi_levels)) < 20, 1e-9, WINDOW)
+    write_sweep(tmp_path / "comp_hi.txt", cubic(3.0, 40.0), hi_levels, lengths=lengths)
+    write_sweep(tmp_path / "comp_lo.txt", tanh_stage(1.6, 0.6), lo_levels, lengths=lengths)
+    short = ["--short-levels", "20", "--short-window", "1e-9", "--short-settle", "0.3e-9"]
+    result = compression.measure(str(tmp_path), options(*short))
+    assert result["ip1db_hi_dbm"] == pytest.approx(hi_point[0], abs=0.05)
+    assert result["op1db_hi_dbm"] == pytest.approx(hi_point[1], abs=0.05)
+    assert result["ip1db_lo_dbm"] == pytest.approx(lo_point[0], abs=0.05)
+
+    # every level is read once, at its own power
+    source, _ = compression.level_sweep(str(tmp_path / "comp_hi.txt"), options(*short))
+    assert source == pytest.approx(hi_levels, abs=0.01)
 
 
 def test_no_compression_fails_without_bound(tmp_path):
@@ -135,6 +155,18 @@ def test_too_few_windows(tmp_path, monkeypatch, capsys):
 def test_settle_outside_window(tmp_path, monkeypatch, capsys):
     write_both(tmp_path)
     fails(tmp_path, monkeypatch, capsys, "settle time", extra=["--settle", "3e-9"])
+
+
+def test_short_settle_outside_window(tmp_path, monkeypatch, capsys):
+    write_both(tmp_path)
+    fails(tmp_path, monkeypatch, capsys, "short settle time",
+          extra=["--short-levels", "2", "--short-window", "1e-9", "--short-settle", "1e-9"])
+
+
+def test_data_ends_inside_short_levels(tmp_path, monkeypatch, capsys):
+    write_both(tmp_path, lo_levels=np.array([-30.0, -20.0, -10.0]))
+    fails(tmp_path, monkeypatch, capsys, "ends inside the short levels",
+          extra=["--short-levels", "4", "--short-window", "2e-9", "--short-settle", "0.5e-9"])
 
 
 def test_script_from_the_project_root(tmp_path):
