@@ -29,7 +29,7 @@ vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
 
 * A reltol of 1e-3 moves the 1-dB points by under 0.1 dB against 1e-4 and runs three times faster.
-* The sweep needs its fixed 2 ps step: letting truncation error set the step read the 1-dB point
+* The sweep needs its fixed 2 ps step. Letting truncation error set the step read the 1-dB point
 * 0.7 dB low at tt.
 .options method=gear reltol=1e-3 klu
 
@@ -37,6 +37,9 @@ rrange rangedrive range 200
 * KLU factors the extracted array ten times faster than the default solver. From the circuit's own hints
 * its DC solve fails at one corner or another, from these it converges at every corner. The replica's
 * resistor string takes no hint, because KLU can't add the matrix element a hint on it needs.
+* The hints only work as a set. With the tiny values rounded to zero, the low range's DC solve at
+* slow_hot fell back from dynamic to true gmin stepping. When the bias circuit changes, take them again
+* from an op at tt with the default solver (every node outside the array and the lines' sections).
 .nodeset v(xdut.b1)=0.899 v(xdut.b2)=0.899 v(xdut.b3)=0.899 v(xdut.b4)=0.899 v(xdut.b5)=0.899 v(xdut.b6)=0.899
 .nodeset v(xdut.c1)=1.967 v(xdut.c2)=1.967 v(xdut.c3)=1.967 v(xdut.c4)=1.967 v(xdut.c5)=1.967 v(xdut.c6)=1.967
 .nodeset v(xdut.e1)=0.03514 v(xdut.e2)=0.03514 v(xdut.e3)=0.03514 v(xdut.e4)=0.03514 v(xdut.e5)=0.03514
