@@ -5,13 +5,13 @@ pocketwave compression at 10 GHz, stepped single tone
 
 xdut rfin out en range iref vcc vddl 0 pocketwave
 
-* stepped tone, first level at 0.2 ns: four short levels of 0.5 ns, then four of 0.8 ns
+* stepped tone, first level at 0.1 ns: four short levels of 0.45 ns, then four of 0.7 ns
 * Levels are the source's available power: -30, -26, -22, -12, then -9 to 0 dBm in the high range,
 * and -26, -22, -18, -7, then -4 to +5 dBm in the low range.
-* The gain reads settled 0.2 ns into a level below compression, while near the 1-dB point
-* it keeps falling through the level, so the upper levels keep their full 0.8 ns.
-venvhi envhi 0 pwl(0.00n 0.00000 0.20n 0.00000 0.25n 0.02000 0.70n 0.02000 0.75n 0.03170 1.20n 0.03170 1.25n 0.05024 1.70n 0.05024 1.75n 0.15887 2.20n 0.15887 2.25n 0.22440 3.00n 0.22440 3.05n 0.31698 3.80n 0.31698 3.85n 0.44774 4.60n 0.44774 4.65n 0.63246)
-venvlo envlo 0 pwl(0.00n 0.00000 0.20n 0.00000 0.25n 0.03170 0.70n 0.03170 0.75n 0.05024 1.20n 0.05024 1.25n 0.07962 1.70n 0.07962 1.75n 0.28251 2.20n 0.28251 2.25n 0.39905 3.00n 0.39905 3.05n 0.56368 3.80n 0.56368 3.85n 0.79621 4.60n 0.79621 4.65n 1.12468)
+* Below compression the gain reads settled 0.15 ns into a level. Near the 1-dB point it keeps
+* falling through the level, so the upper levels keep a 0.3 ns settle before four periods are read.
+venvhi envhi 0 pwl(0.00n 0.00000 0.10n 0.00000 0.15n 0.02000 0.55n 0.02000 0.60n 0.03170 1.00n 0.03170 1.05n 0.05024 1.45n 0.05024 1.50n 0.15887 1.90n 0.15887 1.95n 0.22440 2.60n 0.22440 2.65n 0.31698 3.30n 0.31698 3.35n 0.44774 4.00n 0.44774 4.05n 0.63246)
+venvlo envlo 0 pwl(0.00n 0.00000 0.10n 0.00000 0.15n 0.03170 0.55n 0.03170 0.60n 0.05024 1.00n 0.05024 1.05n 0.07962 1.45n 0.07962 1.50n 0.28251 1.90n 0.28251 1.95n 0.39905 2.60n 0.39905 2.65n 0.56368 3.30n 0.56368 3.35n 0.79621 4.00n 0.79621 4.05n 1.12468)
 vselect select 0 dc 1
 bemf emf 0 v = (v(select)*v(envhi) + (1 - v(select))*v(envlo))*sin(2*pi*10e9*time)
 rsource emf src 50
@@ -77,18 +77,18 @@ option numdgt=12
 * Each sweep must start enabled. Its current goes into a set variable, because
 * the next analysis makes a new plot.
 let icc_hi = 0
-tran 2p 5.4n 0 2p
+tran 2p 4.7n 0 2p
 wrdata comp_hi.txt v(emf) v(out)
-meas tran icc_hi avg i(vcc) from=0.05n to=0.15n
+meas tran icc_hi avg i(vcc) from=0.02n to=0.08n
 let icc = -icc_hi*1000
 set i_hi_ma = "$&icc"
 
 alter vrange dc = 0
 alter vselect dc = 0
 let icc_lo = 0
-tran 2p 5.4n 0 2p
+tran 2p 4.7n 0 2p
 wrdata comp_lo.txt v(emf) v(out)
-meas tran icc_lo avg i(vcc) from=0.05n to=0.15n
+meas tran icc_lo avg i(vcc) from=0.02n to=0.08n
 let icc = -icc_lo*1000
 set i_lo_ma = "$&icc"
 
