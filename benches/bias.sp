@@ -26,6 +26,19 @@ cwenh enh 0 10f
 cwin rfin 0 15f
 cwout rfout 0 15f
 
+* pocketwave's own operating-point hints, repeated with its blocks, at the corner's VCC
+.nodeset v(enl)=1.2 v(kill)=0 v(lgb)=0.016 v(ng)=0.818
+.nodeset v(xshift.n1)=0 v(xshift.down)=0.014 v(xshift.yb)=0 v(xshift.ab)=0
+.nodeset v(xbufen.ab)=0
+.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.81
+.nodeset v(c1)=1.97 v(c2)=1.97 v(c3)=1.97 v(c4)=1.97 v(c5)=1.97 v(c6)=1.97
+.nodeset v(b1)=0.898 v(b2)=0.898 v(b3)=0.898 v(b4)=0.898 v(b5)=0.898 v(b6)=0.898 v(rfin)=0.898
+.nodeset v(m1)=1.03 v(m2)=1.03 v(m3)=1.03 v(m4)=1.03 v(m5)=1.03 v(m6)=1.03
+.nodeset v(enh)={vdd} v(run)={vdd-0.03} v(pg)={vdd-1.08} v(xshift.n2)={vdd}
+.nodeset v(xiref.pgs)={vdd-1.08} v(xreplica.pgf)={vdd-1.08} v(xreplica.fd)={vdd-0.02}
+.nodeset v(xenable.enhd)={vdd} v(xenable.nx)={vdd-0.02} v(xrngs.nb)={vdd-1.52}
+.nodeset v(xsup.gate)={vdd-0.93} v(xsup.n1)={vdd-1.12} v(xsup.n2)={vdd-1.42} v(xsup.rd)={vdd-1.63}
+
 * loop breaks: the inductor closes each loop at DC, the capacitor injects the AC
 lreplica vbb vbbsense 1e6
 creplica injreplica vbbsense 1
@@ -49,10 +62,6 @@ ven endrive 0 dc {vddl}
 ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
-
-* The DC solve steps gmin through the level shifter's flip, and that path stalls at one corner or
-* another unless the junction gmin is 1e-10 and every node has 10 pS to ground. Neither moves a margin.
-.options gmin=1e-10 rshunt=1e11
 
 * Every ac solves its operating point again. keepopinfo writes that solution as a plot of its own,
 * so each case needs one solve, not two.

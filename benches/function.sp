@@ -3,7 +3,7 @@ pocketwave function from power-up, both ranges
 .include netlist/pw_array.spice
 .include netlist/pocketwave.spice
 
-xdut rfin out en range iref vcc vddl 0 pocketwave
+xdut rfin out en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * power-up, EN at 20 ns, RANGE falls at 955 ns
 vcc vcc 0 pwl(0 0 10n {vdd})
@@ -26,9 +26,8 @@ rsource emf src 50
 cblock src rfin 100p
 rload out 0 50
 
-* KLU factors the extracted array several times faster. Its DC solve of the low range
-* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
-.options method=gear reltol=1e-4 klu gmin=1e-10
+* KLU factors the extracted array several times faster.
+.options method=gear reltol=1e-4 klu
 .save v(emf) v(out) i(vcc) i(vddl)
 
 .control

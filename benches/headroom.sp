@@ -3,7 +3,7 @@ pocketwave headroom, every state at the corner's supply
 .include netlist/pw_array.spice
 .include netlist/pocketwave.spice
 
-xdut rfin out en range iref vcc vddl 0 pocketwave
+xdut rfin out en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * power-up with VCC first, later power-down and power-up with VDDL first
 * Windows leave the cells 800 ns to start after EN and the range 500 ns to settle.
@@ -31,9 +31,8 @@ rload out 0 50
 * ground reference for HBTs whose emitter sits on GND
 vground ground 0 dc 0
 
-* KLU factors the extracted array several times faster. Its DC solve of the low range
-* stalls where the default solver converges, and a gmin of 1e-10 lets both converge.
-.options method=gear reltol=1e-4 klu gmin=1e-10
+* KLU factors the extracted array several times faster.
+.options method=gear reltol=1e-4 klu
 .save i(vcc) v(out) v(ground)
 
 .control

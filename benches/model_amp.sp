@@ -4,7 +4,7 @@ pocketwave model bench: transistor S21 at 10 GHz, both ranges
 .include cells.spice
 .include pocketwave.spice
 
-xdut rfin rfout en range iref vcc vddl 0 pocketwave
+xdut rfin rfout en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * ports, with the 100 pF DC block at RFIN
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -20,9 +20,6 @@ ven endrive 0 dc {vddl}
 ren endrive en 200
 vrange rangedrive 0 dc {vddl}
 rrange rangedrive range 200
-
-* the DC solve's options of the S-parameter bench
-.options gmin=1e-10 rshunt=1e11
 
 .control
 set num_threads=1

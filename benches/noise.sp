@@ -3,7 +3,7 @@ pocketwave noise figure, high range
 .include netlist/pw_array.spice
 .include netlist/pocketwave.spice
 
-xdut rfin out en range iref vcc vddl 0 pocketwave
+xdut rfin out en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 vsrc emf 0 dc 0 ac 1
 rsource emf src 50

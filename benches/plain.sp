@@ -3,7 +3,7 @@ pocketwave in a plain deck: supplies, reference, pins and ports, no hints and no
 .include netlist/pw_array.spice
 .include netlist/pocketwave.spice
 
-xdut rfin rfout en range iref vcc vddl 0 pocketwave
+xdut rfin rfout en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 rsource src 0 50
 cblock src rfin 100p

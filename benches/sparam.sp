@@ -3,7 +3,7 @@ pocketwave S-parameters, both ranges
 .include netlist/pw_array.spice
 .include netlist/pocketwave.spice
 
-xdut rfin rfout en range iref vcc vddl 0 pocketwave
+xdut rfin rfout en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * ports, with the 100 pF DC block at RFIN
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
