@@ -17,8 +17,8 @@ FREQ = np.geomspace(1e9, 100e9, 41)
 BOLTZMANN = 1.380649e-23
 
 # the compression bench's windows, as its post line in the project's configuration gives them
-START, WINDOW, STEP = 0.5e-9, 0.8e-9, 2e-12
-LEVELS_DBM = np.arange(-30.0, 6.0, 3.0)
+START, SHORT_LEVELS, SHORT_WINDOW, WINDOW, STEP = 0.1e-9, 4, 0.45e-9, 0.7e-9, 2e-12
+LEVELS_DBM = np.array([-30.0, -26.0, -22.0, -12.0, -9.0, -6.0, -3.0, 0.0])
 NOISE_DB = 3.0 + 2.0 * (FREQ / 50e9) ** 2
 GAINS = {"hi": 3.0, "lo": 1.6}
 
@@ -35,8 +35,10 @@ def response(gain_db, corner_ghz):
 def write_sweep(path, a1, a3, columns=("v(emf)", "v(out)")):
     """Stepped 10 GHz EMF into a matched cubic stage, one level per window."""
     emf_amplitudes = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (LEVELS_DBM / 10))
-    time = np.arange(0, START + len(LEVELS_DBM) * WINDOW + STEP / 2, STEP)
-    index = np.clip(((time - START) // WINDOW).astype(int), -1, len(LEVELS_DBM) - 1)
+    lengths = [SHORT_WINDOW] * SHORT_LEVELS + [WINDOW] * (len(LEVELS_DBM) - SHORT_LEVELS)
+    starts = START + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    time = np.arange(0, START + sum(lengths) + STEP / 2, STEP)
+    index = np.searchsorted(starts, time, side="right") - 1
     amplitude = np.where(index < 0, 0.0, emf_amplitudes[np.maximum(index, 0)])
     emf = amplitude * np.sin(2 * math.pi * 10e9 * time)
     half = emf / 2
