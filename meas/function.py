@@ -19,6 +19,8 @@ def parse(argv):
     parser.add_argument("--tone-hi", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     parser.add_argument("--tone-lo", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     parser.add_argument("--frequency", type=float, default=10e9)
+    parser.add_argument("--enabled-current", type=float, default=15e-3,
+                        help="least VCC current (A) in the quiet window of an amplifier that has started")
     return parser.parse_args(argv)
 
 
@@ -81,6 +83,10 @@ def measure(folder, options):
     if vcc_mean <= 0:
         raise rf.MeasureError(f"VCC delivers no current in the quiet window ({vcc_mean * 1e3:.4g} mA)")
     vddl_mean = window_mean(time, vddl_delivered, quiet_start, quiet_stop)
+
+    # Start-up is the settling of an enabled current; an amplifier that stays off also settles.
+    if vcc_mean < options.enabled_current:
+        raise rf.MeasureError(f"the amplifier has not started: VCC carries {vcc_mean * 1e3:.4g} mA in the quiet window")
 
     return {
         "gain_hi_db": gain_db(time, emf, out, options.frequency, options.tone_hi),

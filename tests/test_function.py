@@ -98,6 +98,11 @@ def test_supply_sign(tmp_path, monkeypatch, capsys):
     fails(tmp_path, monkeypatch, capsys, "VCC delivers no current")
 
 
+def test_never_started(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, current=lambda time: np.full_like(time, 3e-6))
+    fails(tmp_path, monkeypatch, capsys, "has not started")
+
+
 def test_no_tone(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     fails(tmp_path, monkeypatch, capsys, "no tone at the source", extra=["--tone-hi", "100e-9", "110e-9"])
