@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -84,17 +85,21 @@ def measure(folder, options):
         raise rf.MeasureError(f"VCC delivers no current in the quiet window ({vcc_mean * 1e3:.4g} mA)")
     vddl_mean = window_mean(time, vddl_delivered, quiet_start, quiet_stop)
 
-    # Start-up is the settling of an enabled current; an amplifier that stays off also settles.
-    if vcc_mean < options.enabled_current:
-        raise rf.MeasureError(f"the amplifier has not started: VCC carries {vcc_mean * 1e3:.4g} mA in the quiet window")
 
-    return {
+    figures = {
         "gain_hi_db": gain_db(time, emf, out, options.frequency, options.tone_hi),
         "gain_lo_db": gain_db(time, emf, out, options.frequency, options.tone_lo),
         "power_hi_mw": (vcc_mean * options.vcc + vddl_mean * options.vddl) * 1e3,
         "i_vcc_hi_ma": vcc_mean * 1e3,
-        "startup_ns": settling_time(time, vcc_delivered, vcc_mean, options.enable_time, quiet_stop) * 1e9,
     }
+
+    # An amplifier that stays off also settles, so it gets no start-up figure and its row reads unmeasured.
+    if vcc_mean < options.enabled_current:
+        print(f"no start-up: the amplifier has not started, VCC carries {vcc_mean * 1e3:.4g} mA in the quiet window",
+              file=sys.stderr)
+    else:
+        figures["startup_ns"] = settling_time(time, vcc_delivered, vcc_mean, options.enable_time, quiet_stop) * 1e9
+    return figures
 
 
 def main(argv=None):

@@ -100,7 +100,12 @@ def test_supply_sign(tmp_path, monkeypatch, capsys):
 
 def test_never_started(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, current=lambda time: np.full_like(time, 3e-6))
-    fails(tmp_path, monkeypatch, capsys, "has not started")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    function.main(ARGUMENTS)
+    printed = capsys.readouterr()
+    assert "startup_ns" not in printed.out
+    assert "gain_hi_db" in printed.out
+    assert "has not started" in printed.err
 
 
 def test_no_tone(tmp_path, monkeypatch, capsys):

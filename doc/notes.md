@@ -101,7 +101,7 @@ The range switches' gates come from a 20 uA delta-Vbe reference on VCC through a
 
 After EN the line used to wait about 400 ns near 0.2 V and then overshoot. Cutting the ISUP filter from 125 ns to 8 ns removed the wait but let the line shoot to VCC before the clamp acted (C1 3.07 V at VCC 3.6 V), so the pass gate's pull-down went from 8 units to 3, which slews the line at about 20 V/us. The kick capacitors on the mirror lines left every mirror 25% high for 300 ns and the ceiling with it, so they are gone and the mirror devices are shorter. A step of the VCAS amplifier's tail kicked the floating replica middle node to 1.55 V at slow_cold, which a 1 pF cmim on that node fixed. At tt the line is now up 300 ns after EN and C1 peaks at 2.07 V against 1.97 V settled. Most of the remaining start-up is the replica loop's ramp after the hold releases, about 3 to 4 V/us, because with the replica off the loop's error is only the 60 mV reference.
 
-## The DC solution still steps gmin
+## The DC solution stepped gmin
 
 Every operating point still starts with dynamic gmin stepping. In a copy of the plain deck at tt the solve converges directly with the VCAS amplifier's PMOS follower replaced by an ideal one, and with an ideal enable in place of the level shifter, so the follower and the shifter's flip during gmin stepping are where Newton stalls. More iterations (itl1=300) and more gmin or source steps did not help. Resistive loads on ENH (the line-good pull-up and the reference's start-up resistor) and a 20u VCS crowbar each broke the gmin path at some corners, so both resistors hang from RUN and the crowbar is 2u. KLU, which the transient decks need for speed on the extracted array, stalls in the low range's DC solve at slow_hot where the default solver converges. A junction gmin of 1e-10 let both converge there, but with the next change of the cell the same deck stalled at tt and fast_cold instead. Sixteen copies of the four failing runs (compression at tt and fast_cold, bias at tt and slow_hot) with gmin of 1e-9 or 1e-10 and rshunt of 1e9 or 1e10 each failed somewhere, on no pattern. So the options are a stopgap, chosen per bench and run at every corner: the bias bench has gmin 1e-9 and 100 pS on every node, the sparam bench gmin 1e-10 and 10 pS, the function and headroom benches KLU with gmin 1e-10, and the compression bench the default solver with no extra option (102 s at slow_hot on the extracted array, over the 60 s a bench should take). None of them moved a figure we read (the bias bench gave 65.12 degrees at slow_cold with and without the shunts). The plain deck carries no option, by design, and fails at fast_cold.
 
@@ -115,6 +115,10 @@ Second, the plain deck at fast_cold stopped in a singular matrix at the referenc
 
 Third, every failed solve began with "The temperature limiting function received NaN". The first Newton step from the hints sends the HBTs' thermal nodes (t inside each npn13G2) to NaN, and gmin stepping has to recover from there. The bias leaves now hint every node at its tt value, the replica's and the range reference's thermal nodes included, and only on nodes that do not follow RANGE, because a high-range hint on RNGS, the switch gates or the emitters stopped sample 10's low-range solve. In copies of the failing runs (bias at fast_cold with its old options and with gear integration, sparam samples 10 and 18, the plain deck at fast_cold) Newton then converged directly, with the default solver and with KLU, and with no option at all. A transient from power-up of sample 18 settles at 22.8 mA, the same as its DC point. The sparam bench has dropped its options, and its 30 mismatch samples at tt now solve directly (no gmin stepping, no transient fallback, no NaN in any run.log), in 25 s for the whole run against 4.5 min before.
 
+## The hints must follow VCC
+
+The tt hints converged at tt but not in the first full run at fast_cold, where VCC is 3.6 V. A hint 0.3 V below a node that follows VCC (the PMOS mirror gates PG, PGS and PGF, ENH, RUN, the supply's gate string) overdrives every PMOS mirror on the first Newton step, and the thermal nodes go to NaN again. In a copy of the fast_cold sparam run the tt hints with only those nodes moved up by 0.3 V converged directly, and so did the exact fast_cold values. So pocketwave now takes an instance parameter vcc_op (default 3.3 V), and the hints on nodes that follow VCC are written as offsets from it in netlist/pocketwave.spice, where they replace the leaves' own 3.3 V values (a parent's .nodeset wins over the leaf's, checked with a bistable pair). Every whole-amplifier bench instantiates pocketwave with vcc_op at its VCC, the plain deck too, since that is how the datasheet tells a user to instantiate it. The bias bench, which repeats pocketwave's blocks to break its loops, repeats pocketwave's hints as well, written from the corner's VCC. No bench carries a solver option for the DC solve any more. The first full run after this change met every row at every corner, with 30 of 30 mismatch samples, in 3 min 49 s for the whole pocketwave configuration.
+
 ## The transient benches ran long on the extracted array
 
 The compression bench took 245 s at slow_hot on the extracted array with the default solver and 1.5 ns levels, 136 s with KLU, and 28 s with KLU, reltol 1e-3 and ten 0.8 ns levels. The 1-dB points moved by under 0.1 dB against reltol 1e-4. Because KLU's DC solve stalls (above), the bench now runs the default solver with reltol 1e-3 and the short levels, 102 s at slow_hot, which is still over the 60 s target. The same reltol in the function bench moved the gain by 0.4 dB, because that deck's 200 ps step limit lets the tone windows run coarse, so the function and headroom benches keep 1e-4 and KLU. On one core at slow_hot the function bench takes about 98 s, also over the target.
@@ -122,3 +126,22 @@ The compression bench took 245 s at slow_hot on the extracted array with the def
 ## The function bench read time going backwards
 
 With the reworked bias generator in, the function bench's script stopped at tt with "time does not rise". The data held three pairs of time points that printed alike at 1.49005 us, because wrdata wrote eight digits and the solver had stepped less than 10 fs there. The transient decks now write twelve digits, and the script keeps its check that time rises.
+
+## Bench run time
+
+Every bench now runs within 60 s at one corner on one core. The function bench's tone bursts are 1.5 ns long with a 2 ns step limit (the step inside a burst is set by truncation error anyway, near 2.5 ps), the headroom bench's tones 1 ns, the bias bench solves each case's operating point once (keepopinfo), and the noise bench powers the amplifier down before its resistor check. The compression bench runs KLU with eight levels a range, four short ones of 0.45 ns below compression and four of 0.7 ns above, from 0.1 ns, at a fixed 2 ps step. Letting truncation error set the step in the sweep read the 1-dB point 0.74 dB low, and a fixed 1 ps step agreed with 2 ps within 0.03 dB, so the fixed step stays. Against the earlier run the 1-dB points moved by at most 0.05 dB, the gains by 0.003 dB and the start-up by 0.3%. KLU's DC solve needed 89 deck-level hints at first; with the circuit's own hints (above) they are gone. RNGS falls with a time constant near 180 ns at slow_hot rather than 100 ns, and the low-range gain 535 ns after the RANGE edge is still about 0.01 dB above its settled value, so the low range's window was not moved earlier.
+
+## The model
+
+The model (model/pocketwave.sv) is a gain per range, two one-pole sections at a 2 ps step, and a tanh limit y = L tanh(g x / L), with first-order settling of gain and limit after a RANGE edge and an enable delay after EN. The model bench (meas/model_bench.py) takes every parameter from block runs at the same corner. The cell deck trims one pw_cell to 3.0 mA and reads Y11, Y21 and Y22 at 10 GHz per range. The lines deck loads each tap of pw_base_line with Y11 and each tap of pw_coll_line with Y22, and the gain is the node-transfer sum S21 = -Y21 sum_k Vb_k Zt_k over the six taps. The poles are the loaded lines' Bragg frequencies. The tone deck drives one cell into 150 ohm (the collector line seen from one tap) and gives the cell's 1-dB base swing, from which L follows. The range deck steps RANGE through pw_pinbuf into pw_rngs with the six switch gates as its load and gives the two settling constants. The enable delay is an estimate of 800 ns, taken from the function bench's start-up rather than a block run, because a block run of the start-up path would hold most of the amplifier.
+
+For the tanh the output 1-dB point sits at 0.635 L and the intercept at 2 L, so the model's OIP3 is 9.96 dB above its OP1dB. The two-tone run of the model (9.9 and 10.1 GHz) read 14.69 dBm at tt against 14.79 dBm from the limit. The transistors' compression bench gave OP1dB 4.65 dBm at tt against 4.83 dBm from the model's limit. With the extracted array replaced by the schematic one in a copy, the transistors' low-range S21 at tt moved from 4.45 to 4.38 dB, so most of the model's 0.1 dB low-range error is the extracted wiring capacitance that the cell run does not see.
+
+## Faults
+
+The logic fault swaps the gates of the level shifter's input pair, so the amplifier runs only while EN is low. The first function run of it read a start-up of 292 ns from a VCC current of 3 uA, because an amplifier that stays off also settles. The function script now prints no start-up figure when the quiet window carries less than 15 mA, so the start-up row reads unmeasured there while the gain rows read the miss. The model fault draws R1 of pw_cell as one strip in the schematic. The model's cell run then gives 27.5 mS in place of 34.1 mS and the model's high-range gain falls to 10.27 dB, against 12.09 dB on the extracted array, which still has two strips, so model_hi reads 1.81 dB. A first version patched both the schematic and layout/pw_array.tcl (r1_m = 1, and in another try input_nx = 2); the extracted array then carried no cell current at all (VCC 2.5 mA in DC and in a 1.5 us transient from power-up), so the layout script's size parameters work only at their drawn values. That was left alone; DRC and LVS run only on the drawn sizes.
+
+## The RFIN coupling capacitor
+
+The bias bench measures the replica loop with the 100 pF DC block of every bench. A larger coupling capacitor hangs on VBB through the source and the base-line termination. In copies of the function run at tt with 220 pF, 470 pF and 1 nF the VCC current settles 695 ns, 1074 ns and not within 1.5 us after a rising RANGE edge (380 ns with 100 pF), and with 1 nF it rings with a period of about 1.4 us between 12.5 and 34.6 mA. The datasheet gives 100 pF as the characterized value. A loop compensated for a larger capacitor is not built.
+
