@@ -81,10 +81,10 @@ dowhile range < 2
     alter vrng dc = 0
   end
 
-  * trim VBB for 3 mA per cell
+  * trim VBB for 3 mA per cell, 43 uV resolution after 14 halvings
   let low = 0.6
   let high = 1.3
-  repeat 24
+  repeat 14
     let vb = (low + high)/2
     alter vbb dc = $&vb
     op
