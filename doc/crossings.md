@@ -13,22 +13,22 @@ The locked corners pair slow devices with wcs passives and fast devices with bcs
 
 ## Results
 
-All figures come from one run of `make crossings` on the design of this release.
+All figures come from one run of `make crossings` on commit c844dba (the design of the signoff run in the datasheet).
 
 | Corner | Bench | Figures |
 |---|---|---|
-| fast_hot | sparam | no DC operating point: the run stopped in ngspice's transient fallback |
-| fast_hot | headroom | largest Vce 1.29 V at VCC 3.6 V over every state |
-| fast_hot | function | gain 12.21 dB high range, 5.05 dB low range, 79.3 mW, start-up 809 ns, the same at VDDL 1.08 and 1.32 V |
-| fast_hot_low | sparam | no DC operating point, as at fast_hot |
-| fast_hot_low | function | gain 12.12 dB high range, 5.02 dB low range, 64.6 mW, start-up 824 ns |
-| slow_devices_fast_passives | sparam | S21 11.40 dB high, 4.50 dB low, edges 58.3 and 68.9 GHz, S11 -20.2 dB or less, flatness 1.27 and 0.99 dB, K 26.0, mu 1.274 |
-| fast_devices_slow_passives | sparam | S21 12.65 dB high, 4.31 dB low, edges 60.1 and 64.8 GHz, S11 -17.1 dB or less, flatness 0.77 and 0.95 dB, K 31.9, mu 1.210 |
-| sf_cold | function | gain 12.51 dB high range, 4.62 dB low range, start-up 758 ns |
-| fs_cold | function | gain 12.54 dB high range, 4.59 dB low range, start-up 796 ns |
+| fast_hot | sparam | S21 12.18 dB high, 5.05 dB low, edges 66.0 and 71.0 GHz, S11 -20.7 dB or less, flatness 1.53 and 0.68 dB, K 29.0, mu 1.275 |
+| fast_hot | headroom | largest Vce 1.28 V at VCC 3.6 V over every state |
+| fast_hot | function | gain 12.09 dB high range, 5.03 dB low range, 76.7 mW, start-up 844 ns, the same at VDDL 1.08 and 1.32 V |
+| fast_hot_low | sparam | no DC operating point: the run stopped in ngspice's transient fallback |
+| fast_hot_low | function | gain 12.01 dB high range, 5.00 dB low range, 62.7 mW, start-up 853 ns |
+| slow_devices_fast_passives | sparam | S21 11.33 dB high, 4.48 dB low, edges 57.9 and 68.9 GHz, S11 -20.2 dB or less, flatness 1.25 and 0.99 dB, K 26.3, mu 1.274 |
+| fast_devices_slow_passives | sparam | S21 12.58 dB high, 4.29 dB low, edges 60.1 and 64.8 GHz, S11 -17.1 dB or less, flatness 0.77 and 0.95 dB, K 32.2, mu 1.210 |
+| sf_cold | function | gain 12.45 dB high range, 4.61 dB low range, start-up 773 ns |
+| fs_cold | function | gain 12.48 dB high range, 4.58 dB low range, start-up 813 ns |
 
-Every figure that was measured meets its row. The level shifter flips at VDDL 1.08 V against VCC 3.6 V in both MOS skews.
+Every figure that was measured meets its row. The level shifter flips at VDDL 1.08 V against VCC 3.6 V in both MOS skews. The high range's flatness at fast_hot (1.53 dB) is just over the 1.5 dB that we aim for, which no row holds.
 
 ## Failures
 
-The sparam bench finds no DC operating point at fast_hot and fast_hot_low. This is the same weakness of the DC solve that keeps two mismatch samples and the plain deck at fast_cold open (design notes, The DC solution still steps gmin). The function bench at the same corners starts from a power-up transient and runs, and its gains (12.21 and 12.12 dB high range, 5.05 and 5.02 dB low range) lie inside the rows, so the amplifier itself works there. These two runs stay listed here until the DC solve is robust.
+The sparam bench finds no DC operating point at fast_hot_low (fast devices, bcs, 85 C, VCC 3.0 V). The first Newton step sends the HBTs' thermal nodes to NaN, and dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback all fail, with singular matrices in the replica's emitter string. The hints hold the tt solution, and this crossing is the furthest from it in temperature and process at once. A copy with the hints on VBB, the cells' bases and the replica's base lowered by 0.1 V failed the same way, so the cause is not diagnosed yet. The function bench at the same crossing starts from a power-up transient and meets its rows (12.01 dB high range, 5.00 dB low range), so the amplifier itself works there. fast_hot, which failed the same way before the hints were completed, now solves.
