@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, and H1 to H5 from the plan for the corners and the layout. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array, the same run as the README's results.
+The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, and H1 to H5 from the plan for the corners and the layout. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array at commit c844dba, the same run as the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The replica and its follower see 1.6 to 2.6 V.
      - high
      - Cascoded replica, loop closed through sg13_hv devices, no HBT collector on VCC.
-     - headroom bench reads every HBT of the bias leaves; bias bench gives 59.9 deg or more on the replica loop
+     - headroom bench reads every HBT of the bias leaves; bias bench gives 53.0 deg or more on the replica loop
    * - R4
      - The switch's off capacitance across R2 gives the base a negative input resistance.
      - high
@@ -35,12 +35,12 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The gain budget misses the high range at slow_hot and the low-range spread exceeds its window.
      - high
      - R1 of 7.0 ohm with a 150 um switch (Ron 4 to 5 ohm), R2 of 37.7 ohm, Nx=4 lower HBT, short rppd.
-     - sparam bench on the extracted array: high range 10.46 dB or more, low range 3.39 to 5.52 dB
+     - sparam bench on the extracted array: high range 10.39 dB or more, low range 3.38 to 5.51 dB
    * - R6
      - rsil's temperature coefficient lifts the 2 GHz gain at slow_hot.
      - high
      - Terminations of short rppd alone (50.2 ohm base, 44.4 ohm collector), whose head resistance has no process corner (G1).
-     - sparam bench S21 at 2, 10 and 35 GHz: 10.56, 10.46 and 9.20 dB at slow_hot on the extracted array
+     - sparam bench S21 at 2, 10 and 35 GHz: 10.51, 10.39 and 9.13 dB at slow_hot on the extracted array
    * - R7
      - The degenerated Cin is half the first estimate.
      - medium
@@ -50,7 +50,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - VDDL 1.08 V against VCC 3.6 V is in no corner, and the shifter has no state with VDDL down.
      - medium
      - Function rows at both ends of VDDL, an explicit pull-down in the shifter.
-     - function bench at VDDL 1.08 and 1.32 V: within 0.001 dB at every corner, main_hi 10.41 dB or more
+     - function bench at VDDL 1.08 and 1.32 V: within 0.001 dB at every corner, main_hi 10.36 dB or more
    * - R9
      - A large input coupling capacitor sets start-up and range settling.
      - low
@@ -70,7 +70,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - Slow MOS, -20 C, VDDL 1.08 V and VCC 3.6 V is in no function row, and a shifter that fails to flip leaves every Vce low.
      - high
      - Project row main_hi_shifter, and the headroom bench fails unless the VCC current confirms each enabled state.
-     - main_hi_shifter met (10.07 dB at slow_cold, VCC 3.6 V, VDDL 1.08 V); headroom fails unless VCC's current confirms each state
+     - main_hi_shifter met (11.45 dB at slow_cold, VCC 3.6 V, VDDL 1.08 V); headroom fails unless VCC's current confirms each state
    * - S3
      - A -10 dBm input with the high range selected drives the upper HBT to about 1.55 V peak.
      - high
@@ -100,7 +100,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - With ideal bias the high range was already short of bandwidth at slow_cold (33.5 GHz) and the low range had 0.15 dB of margin at slow_hot.
      - high
      - Closed by G1 to G3.
-     - sparam bench on the extracted array: bw_hi 50.4 GHz or more, s21_lo 3.39 to 5.52 dB
+     - sparam bench on the extracted array: bw_hi 50.2 GHz or more, s21_lo 3.38 to 5.51 dB
    * - F6
      - The high range's gain follows VDDL through the switch's gate drive (0.6 dB from 1.08 to 1.32 V at tt with ideal bias).
      - medium
@@ -110,32 +110,32 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The terminations moved 17% each way over the corners, against the lines' image impedance, and the slow_hot edge fell to 21.9 GHz.
      - high
      - Short rppd terminations, no rsil share (any rsil share widened the mismatch), plain half sections at the ends.
-     - sparam bench flat_hi_db and flat_lo_db: 1.42 and 0.93 dB at most on the extracted array
+     - sparam bench flat_hi_db and flat_lo_db: 1.41 and 0.93 dB at most on the extracted array
    * - G2
      - The range switch's Ron (17 to 21 ohm) was most of the high range's degeneration, so the high range spread 4.2 dB.
      - high
      - 150 um switch with R1 raised to 7.0 ohm, gate level from VCC.
-     - s21_hi 10.46 to 13.58 dB; main_hi at both ends of VDDL
+     - s21_hi 10.39 to 13.51 dB; main_hi at both ends of VDDL
    * - G3
      - The 70 ohm base resistor halved cell 6's drive at 35 GHz.
      - high
      - Base resistor removed, low-range input held by the switched damping branch.
-     - cell bench K and mu; sparam edge 50.4 GHz or more on the extracted array
+     - cell bench K and mu; sparam edge 50.2 GHz or more on the extracted array
    * - G4
      - The DC solution needed deck-level hints and failed in 4 of 30 mismatch samples.
      - high
-     - Hints inside the bias and supply leaves and pocketwave, none inside pw_array. Replica loop on the emitter, so a saturated replica has no second state. Benches carry gmin and node-shunt options as a stopgap.
-     - open: 28 of 30 mismatch samples, and the plain deck fails at fast_cold (signoff/pending)
+     - Hints inside the bias and supply leaves and pocketwave, none inside pw_array, at the tt solution on nodes that do not follow RANGE, with the HBTs' thermal nodes included and the nodes that follow VCC written from the instance parameter vcc_op. Replica loop on the emitter, so a saturated replica has no second state. The replica's error amplifier sized for offset (one failing sample was a real 11 mV offset). A 1 Mohm pull-down on IREF. No bench carries a solver option.
+     - 30 of 30 mismatch samples (11.38 to 12.45 dB high, 4.21 to 4.53 dB low); plain deck met at every corner; no run in the transient fallback
    * - G5
      - VCAS left the input HBT at zero collector-base voltage.
      - medium
      - VCAS servo on the replica's own middle node, 4% of the stack above the midpoint.
-     - sparam bench Vce split: upper 0.86 to 1.00 V, lower 0.87 to 1.00 V
+     - sparam bench Vce split: upper 0.86 to 1.00 V, lower 0.86 to 1.00 V
    * - G6
      - The VCAS amplifier rang with no measured margin, and the start-up waited 400 ns and overshot.
      - high
      - VCAS amplifier compensated and measured, ISUP filter cut, pass gate slewed, mirror kicks removed.
-     - bias.pm_deg over three loops: 59.9 deg or more; start-up 727 to 828 ns; vce_max 1.45 V or less
+     - bias.pm_deg over three loops: 53.0 deg or more; start-up 747 to 847 ns; vce_max 1.45 V or less
    * - G7
      - The figures that already held were to be measured again after the rework.
      - low
@@ -150,7 +150,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - Hints on the cells' HBT thermal nodes are lost at extraction.
      - high
      - No hint names a node inside pw_array.
-     - every bench on the extracted array; mismatch and plain deck still open (G4)
+     - every bench on the extracted array, the mismatch run and the plain deck included (G4)
    * - H3
      - The VCAS offset was given three ways.
      - medium
