@@ -129,7 +129,7 @@ With the reworked bias generator in, the function bench's script stopped at tt w
 
 ## Bench run time
 
-Every bench now runs within 60 s at one corner on one core. The function bench's tone bursts are 1.5 ns long with a 2 ns step limit (the step inside a burst is set by truncation error anyway, near 2.5 ps), the headroom bench's tones 1 ns, the bias bench solves each case's operating point once (keepopinfo), and the noise bench powers the amplifier down before its resistor check. The compression bench runs KLU with eight levels a range, four short ones of 0.45 ns below compression and four of 0.7 ns above, from 0.1 ns, at a fixed 2 ps step. Letting truncation error set the step in the sweep read the 1-dB point 0.74 dB low, and a fixed 1 ps step agreed with 2 ps within 0.03 dB, so the fixed step stays. Against the earlier run the 1-dB points moved by at most 0.05 dB, the gains by 0.003 dB and the start-up by 0.3%. KLU's DC solve needed 89 deck-level hints at first; with the circuit's own hints (above) they are gone. RNGS falls with a time constant near 180 ns at slow_hot rather than 100 ns, and the low-range gain 535 ns after the RANGE edge is still about 0.01 dB above its settled value, so the low range's window was not moved earlier.
+Every bench now runs within 60 s at one corner on one core. The function bench's tone bursts are 1.5 ns long with a 2 ns step limit (the step inside a burst is set by truncation error anyway, near 2.5 ps), the headroom bench's tones 1 ns, the bias bench solves each case's operating point once (keepopinfo), and the noise bench powers the amplifier down before its resistor check. The compression bench runs KLU with eight levels a range, four short ones of 0.45 ns below compression and four of 0.7 ns above, from 0.1 ns, at a fixed 2 ps step. Letting truncation error set the step in the sweep read the 1-dB point 0.74 dB low, and a fixed 1 ps step agreed with 2 ps within 0.03 dB, so the fixed step stays. Against the earlier run the 1-dB points moved by at most 0.05 dB, the gains by 0.003 dB and the start-up by 0.3%. KLU's DC solve needed 89 deck-level hints at first; with the circuit's own hints (above) they are gone. Hand runs of the signoff run folders of commit c844dba at slow_hot, one ngspice thread each with at most three at once, took 33.7 s (compression), 32.5 s (headroom at VCC 3.6 V), 19.8 s (function), 41.9 s (bias), 27.0 s (noise), 24.5 s (sparam), 12.6 s (plain) and 62.9 s (bragg) of user time. The bragg bench's VBB trim halved its interval 24 times, down to 42 nV; 14 halvings (43 uV, about 4 uA of cell current against its 30 uA check) gave the same section capacitance and Bragg frequency to four digits in 35.9 s, so it now stops there. The model bench's whole command took 55 s at slow_hot. RNGS falls with a time constant near 180 ns at slow_hot rather than 100 ns, and the low-range gain 535 ns after the RANGE edge is still about 0.01 dB above its settled value, so the low range's window was not moved earlier.
 
 ## The model
 
