@@ -18,10 +18,10 @@ CELLS = 6
 FREQUENCY = 10e9
 LINE_OHM = 50.0
 TONE_LEVELS = 10
-# The enable delay is an estimate, not a block run. The whole circuit's start-up settles 627 to
-# 791 ns after EN over the corners in the function bench, and a block run of the start-up path
+# The enable delay is an estimate, not a block run. The whole circuit's start-up settles 747 to
+# 847 ns after EN over the corners in the function bench, and a block run of the start-up path
 # would hold most of the amplifier, so we take the upper end rounded up.
-ENABLE_DELAY_NS = 800.0
+ENABLE_DELAY_NS = 850.0
 STEP_PS = 2.0
 SPICE_TIMEOUT = 300
 ICARUS_TIMEOUT = 120

@@ -15,7 +15,7 @@ module pocketwave #(
   parameter real LIMIT_LO_V = 0.774,
   parameter real TAU_DOWN_NS = 154.5,
   parameter real TAU_UP_NS = 157.7,
-  parameter real ENABLE_DELAY_NS = 800.0,
+  parameter real ENABLE_DELAY_NS = 850.0,
   parameter real STEP_PS = 2.0,
   parameter real VCC_MIN_V = 2.7,
   parameter real VDDL_MIN_V = 0.9,

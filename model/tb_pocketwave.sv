@@ -11,7 +11,7 @@ module tb_pocketwave #(
   parameter real LIMIT_LO_V = 0.774,
   parameter real TAU_DOWN_NS = 154.5,
   parameter real TAU_UP_NS = 157.7,
-  parameter real ENABLE_DELAY_NS = 800.0,
+  parameter real ENABLE_DELAY_NS = 850.0,
   parameter real STEP_PS = 2.0,
   parameter real S21_HI_DB = 12.037,
   parameter real S21_LO_DB = 4.341

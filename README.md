@@ -71,7 +71,7 @@ Both configurations give SIGNOFF PASS, and signoff/pending is empty. pw_array is
 
 ## Model
 
-model/pocketwave.sv is a timed real-number model with the pins of the amplifier: RF in and out as reals, EN and RANGE as logic, VCC, VDDL and IREF as reals that must be present. It has a gain per range, two poles at the loaded lines' Bragg frequencies, a tanh limit at its 1-dB point, first-order range settling and an enable delay. The model bench (meas/model_bench.py) takes every parameter from block runs at the same corner: the cell's Y-parameters and compression from pw_cell, the lines' transfer with the cells' admittances on their taps, and the range settling from pw_pinbuf and pw_rngs. The enable delay is an 800 ns estimate from the function bench's start-up. model/tb_pocketwave.sv is its self-checking testbench in Icarus Verilog (`make model`).
+model/pocketwave.sv is a timed real-number model with the pins of the amplifier: RF in and out as reals, EN and RANGE as logic, VCC, VDDL and IREF as reals that must be present. It has a gain per range, two poles at the loaded lines' Bragg frequencies, a tanh limit at its 1-dB point, first-order range settling and an enable delay. The model bench (meas/model_bench.py) takes every parameter from block runs at the same corner: the cell's Y-parameters and compression from pw_cell, the lines' transfer with the cells' admittances on their taps, and the range settling from pw_pinbuf and pw_rngs. The enable delay is an 850 ns estimate from the function bench's start-up. model/tb_pocketwave.sv is its self-checking testbench in Icarus Verilog (`make model`).
 
 ## Use
 

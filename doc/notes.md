@@ -133,7 +133,7 @@ Every bench now runs within 60 s at one corner on one core. The function bench's
 
 ## The model
 
-The model (model/pocketwave.sv) is a gain per range, two one-pole sections at a 2 ps step, and a tanh limit y = L tanh(g x / L), with first-order settling of gain and limit after a RANGE edge and an enable delay after EN. The model bench (meas/model_bench.py) takes every parameter from block runs at the same corner. The cell deck trims one pw_cell to 3.0 mA and reads Y11, Y21 and Y22 at 10 GHz per range. The lines deck loads each tap of pw_base_line with Y11 and each tap of pw_coll_line with Y22, and the gain is the node-transfer sum S21 = -Y21 sum_k Vb_k Zt_k over the six taps. The poles are the loaded lines' Bragg frequencies. The tone deck drives one cell into 150 ohm (the collector line seen from one tap) and gives the cell's 1-dB base swing, from which L follows. The range deck steps RANGE through pw_pinbuf into pw_rngs with the six switch gates as its load and gives the two settling constants. The enable delay is an estimate of 800 ns, taken from the function bench's start-up rather than a block run, because a block run of the start-up path would hold most of the amplifier.
+The model (model/pocketwave.sv) is a gain per range, two one-pole sections at a 2 ps step, and a tanh limit y = L tanh(g x / L), with first-order settling of gain and limit after a RANGE edge and an enable delay after EN. The model bench (meas/model_bench.py) takes every parameter from block runs at the same corner. The cell deck trims one pw_cell to 3.0 mA and reads Y11, Y21 and Y22 at 10 GHz per range. The lines deck loads each tap of pw_base_line with Y11 and each tap of pw_coll_line with Y22, and the gain is the node-transfer sum S21 = -Y21 sum_k Vb_k Zt_k over the six taps. The poles are the loaded lines' Bragg frequencies. The tone deck drives one cell into 150 ohm (the collector line seen from one tap) and gives the cell's 1-dB base swing, from which L follows. The range deck steps RANGE through pw_pinbuf into pw_rngs with the six switch gates as its load and gives the two settling constants. The enable delay is an estimate of 850 ns, taken from the function bench's start-up rather than a block run, because a block run of the start-up path would hold most of the amplifier.
 
 For the tanh the output 1-dB point sits at 0.635 L and the intercept at 2 L, so the model's OIP3 is 9.96 dB above its OP1dB. The two-tone run of the model (9.9 and 10.1 GHz) read 14.69 dBm at tt against 14.79 dBm from the limit. The transistors' compression bench gave OP1dB 4.65 dBm at tt against 4.83 dBm from the model's limit. With the extracted array replaced by the schematic one in a copy, the transistors' low-range S21 at tt moved from 4.45 to 4.38 dB, so most of the model's 0.1 dB low-range error is the extracted wiring capacitance that the cell run does not see.
 
