@@ -16,7 +16,7 @@ vrange rangedrive 0 pwl(0 0 10n {vddl} 955n {vddl} 955.1n 0)
 rrange rangedrive range 200
 
 * 10 GHz tone at -20 dBm available, gated to 940-941.5 ns and 1490-1491.5 ns
-* The cells start only once the line is up, so the current settles 600 to 800 ns after EN,
+* The cells start only once the line is up, so the current settles 750 to 850 ns after EN,
 * and the range takes about 500 ns to settle through RNGS and the DC block.
 * The gain reads within 0.002 dB of its settled value 0.2 ns after the tone starts, so a burst of
 * 1.5 ns leaves 0.5 ns to settle and ten whole periods to measure.

@@ -7,7 +7,8 @@ import math
 import os
 import re
 import sys
-import tomllib
+
+import configuration
 
 DEFAULT_CONFIGS = ("signoff/pocketwave.toml", "signoff/pw_array.toml")
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -44,26 +45,14 @@ class TableError(Exception):
 
 # Configuration
 
-def read_toml(path):
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: no such configuration")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}")
-
-
 def spec_rows(config_path):
     """The configuration's name and its [[spec]] rows, included files first, as signoff lists them."""
-    config = read_toml(config_path)
-    included = config.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    rows = []
-    for path in included:
-        rows += read_toml(path).get("spec", [])
-    rows += config.get("spec", [])
+    try:
+        parts = configuration.parts(config_path)
+    except configuration.ConfigurationError as error:
+        raise TableError(str(error))
+    config = parts[-1]
+    rows = [row for part in parts for row in part.get("spec", [])]
     if not rows:
         raise TableError(f"{config_path}: no [[spec]] row")
 

@@ -85,7 +85,6 @@ def measure(folder, options):
         raise rf.MeasureError(f"VCC delivers no current in the quiet window ({vcc_mean * 1e3:.4g} mA)")
     vddl_mean = window_mean(time, vddl_delivered, quiet_start, quiet_stop)
 
-
     figures = {
         "gain_hi_db": gain_db(time, emf, out, options.frequency, options.tone_hi),
         "gain_lo_db": gain_db(time, emf, out, options.frequency, options.tone_lo),

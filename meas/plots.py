@@ -5,7 +5,6 @@ import math
 import os
 import shlex
 import sys
-import tomllib
 
 import matplotlib
 import numpy as np
@@ -16,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import compression
+import configuration
 import noise
 import rf
 
@@ -30,21 +30,12 @@ DPI = 100
 
 # Configuration
 
-def read_toml(path):
-    if not os.path.isfile(path):
-        raise rf.MeasureError(f"{path}: no such configuration")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise rf.MeasureError(f"{path}: {error}")
-
-
 def load_config(path):
     """Benches and corners of a configuration with its included files."""
-    config = read_toml(path)
-    included = config.get("include", [])
-    parts = [read_toml(name) for name in ([included] if isinstance(included, str) else included)] + [config]
+    try:
+        parts = configuration.parts(path)
+    except configuration.ConfigurationError as error:
+        raise rf.MeasureError(str(error))
     return {
         "bench": [bench for part in parts for bench in part.get("bench", [])],
         "corner": [corner for part in parts for corner in part.get("corner", [])],

@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1560 -670 0 1 {name=lMPE1s sig_type=std_logic lab=ETAIL}
 C {devices/lab_pin.sym} 1560 -640 0 1 {name=lMPE1b sig_type=std_logic lab=VCC}
 T {bulk on VCC, a higher threshold gives the loads room} 1580 -710 0 0 0.2 0.2 {}
 T {The emitters sit at 35 mV, so 1 mV of offset is 3% of cell current.} 1580 -560 0 0 0.2 0.2 {}
-T {Large pair and long loads at equal gm keep the offset near 0.7 mV rms.} 1580 -530 0 0 0.2 0.2 {}
+T {Large pair and long loads at equal gm keep the offset near 1.2 mV rms.} 1580 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -440 0 0 {name=MPE2 l=4u w=80u ng=4 m=1 as=21.2p ad=15.2p ps=122.12u pd=81.52u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -410 0 1 {name=lMPE2d sig_type=std_logic lab=EB}
