@@ -39,7 +39,7 @@ Each cell carries 3 mA in both ranges. The range pin switches part of each cell'
 | Source and load impedance | | 50 ohm | |
 | RFIN coupling capacitor, as characterized | | 100 pF | |
 
-At typical VCC's current is 21.6 mA in the high range and 21.4 mA in the low range.
+At tt the VCC current is 21.3 mA in the high range and 21.2 mA in the low range (sparam bench, signoff run of commit c844dba).
 
 ## Results
 
@@ -139,6 +139,8 @@ Output against available input power at 10 GHz, both ranges at tt, from the comp
 Noise figure of the high range at tt, from .noise. Above about 60 GHz, past the base line's Bragg frequency, it rises steeply and is not shown.
 
 ## Integration
+
+The figures in this section that the results table does not give come from hand-run copies of the function and sparam testbenches at tt on commit bdb9c5d, before the replica's error amplifier was resized and the hints were completed, unless a design note is named. The replica loop is now a few degrees slower (its phase margin fell from 62.8 to 56.9 degrees at tt), so the settling times after a RANGE edge are a lower bound for the present design.
 
 ### Start-up
 
