@@ -140,7 +140,7 @@ Noise figure of the high range at tt, from .noise. Above about 60 GHz, past the 
 
 ## Integration
 
-The figures in this section that the results table does not give come from hand-run copies of the function and sparam testbenches at tt on commit bdb9c5d, before the replica's error amplifier was resized and the hints were completed, unless a design note is named. The replica loop is now a few degrees slower (its phase margin fell from 62.8 to 56.9 degrees at tt), so the settling times after a RANGE edge are a lower bound for the present design.
+The figures in this section that the results table does not give come from hand-run copies of the function and sparam testbenches at tt on commit bdb9c5d, before the replica's error amplifier was resized and the hints were completed, unless a design note is named. The replica loop is now a few degrees slower (its phase margin fell from 62.8 to 56.9 degrees at tt), so the settling times after a RANGE edge may now be somewhat longer. They were not measured again.
 
 ### Start-up
 
