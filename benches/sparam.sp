@@ -6,6 +6,7 @@ pocketwave S-parameters, both ranges
 xdut rfin rfout en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * ports, with the 100 pF DC block at RFIN
+* The low band is swept with a 1 uF block, because 100 pF on 50 ohm would set a corner near 16 MHz.
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cblock p1 rfin 100p
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -38,6 +39,10 @@ set i_hi_ma = "$&icc"
 wrdata op_hi.txt v(xdut.c1) v(xdut.m1) v(xdut.e1) v(xdut.c2) v(xdut.m2) v(xdut.e2) v(xdut.c3) v(xdut.m3) v(xdut.e3) v(xdut.c4) v(xdut.m4) v(xdut.e4) v(xdut.c5) v(xdut.m5) v(xdut.e5) v(xdut.c6) v(xdut.m6) v(xdut.e6)
 sp dec 40 1e9 100e9
 wrdata sp_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter cblock = 1u
+sp dec 40 10e6 2.2e9
+wrdata sp_lf_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter cblock = 100p
 
 * low range
 alter vrange dc = 0
@@ -48,6 +53,10 @@ set i_lo_ma = "$&icc"
 wrdata op_lo.txt v(xdut.c1) v(xdut.m1) v(xdut.e1) v(xdut.c2) v(xdut.m2) v(xdut.e2) v(xdut.c3) v(xdut.m3) v(xdut.e3) v(xdut.c4) v(xdut.m4) v(xdut.e4) v(xdut.c5) v(xdut.m5) v(xdut.e5) v(xdut.c6) v(xdut.m6) v(xdut.e6)
 sp dec 40 1e9 100e9
 wrdata sp_lo.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter cblock = 1u
+sp dec 40 10e6 2.2e9
+wrdata sp_lf_lo.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter cblock = 100p
 
 * both ranges must run enabled, so a stuck shifter can't pass
 echo "i_vcc_hi_ma = $i_hi_ma"

@@ -138,6 +138,36 @@ def upper_edge(network, reference, drop_db=3.0):
     return float(freq[-1]), False
 
 
+def lower_edge(network, reference, drop_db=3.0):
+    """First frequency below the reference, going down, where S21 falls drop_db below its value there.
+
+    Returns (frequency, reached); where the gain never falls that far, the bottom of
+    the sweep is returned with reached False, so the figure is an upper bound.
+    """
+    freq = network.f
+    gain = db(network.s[:, 1, 0])
+    threshold = at_frequency(network, gain, reference) - drop_db
+    below = np.nonzero(freq < reference)[0][::-1]
+    for index in below:
+        if gain[index] < threshold:
+            f0, f1 = freq[index], freq[index + 1]
+            g0, g1 = gain[index], gain[index + 1]
+            return float(f0 + (threshold - g0) * (f1 - f0) / (g1 - g0)), True
+    return float(freq[0]), False
+
+
+def peaking_db(network, start, reference):
+    """Largest S21 from start to the reference, less S21 at the reference, in dB (never below zero)."""
+    freq = network.f
+    if start < freq[0] * (1 - 1e-6) or reference > freq[-1] * (1 + 1e-6) or start >= reference:
+        raise MeasureError(f"{start / 1e9:g} to {reference / 1e9:g} GHz is not inside the sweep")
+    gain = db(network.s[:, 1, 0])
+    band = (freq >= start) & (freq <= reference)
+    level = at_frequency(network, gain, reference)
+    highest = max(np.max(gain[band]) if np.any(band) else level, at_frequency(network, gain, start))
+    return float(max(highest - level, 0.0))
+
+
 def stability(network):
     """Rollett's K and Edwards-Sinsky mu at every frequency."""
     s11 = network.s[:, 0, 0]

@@ -10,6 +10,8 @@ import rf
 RANGES = ("hi", "lo")
 TOUCHSTONE_RANGES = {"hi": "high-gain range", "lo": "low-gain range"}
 CELLS = range(1, 7)
+REFERENCE = 2e9
+LOW_START = 10e6
 
 
 def in_band(freq, start, stop):
@@ -87,6 +89,19 @@ def measure(folder):
     # port 2 seen as port 1
     for name, network in networks.items():
         figures[f"s22_{name}_db"] = rf.worst_s11_db(network.flipped(), 2e9, 35e9)
+
+    # low band, swept with the large bench block
+    low_band = {name: rf.read_two_port(os.path.join(folder, f"sp_lf_{name}.txt")) for name in RANGES}
+    for name, network in low_band.items():
+        in_band(network.f, LOW_START, REFERENCE)
+        edge, reached = rf.lower_edge(network, REFERENCE)
+        if not reached:
+            print(f"note: lowedge_{name}_mhz is the bottom of the sweep, the gain never fell 3 dB", file=sys.stderr)
+        figures[f"lowedge_{name}_mhz"] = edge / 1e6
+        figures[f"peak_{name}_db"] = rf.peaking_db(network, edge, REFERENCE)
+    for name, network in low_band.items():
+        figures[f"s11_lf_{name}_db"] = rf.worst_s11_db(network, 100e6, REFERENCE)
+        figures[f"s22_lf_{name}_db"] = rf.worst_s11_db(network.flipped(), 100e6, REFERENCE)
 
     write_touchstone(folder, networks)
     return figures

@@ -8,6 +8,7 @@ import sparam
 from helpers import fails_with, figures, replace_field, run_script, write_two_port, write_wrdata
 
 FREQ = np.arange(1e9, 100e9 + 1, 0.25e9)
+LOW_FREQ = np.logspace(7, math.log10(2e9), 93)
 
 
 def butterworth(freq, gain_db, corner):
@@ -49,6 +50,28 @@ def write_op(path, voltages):
     write_wrdata(path, "index", [0.0], [(f"v(xdut.{node})", [value]) for node, value in voltages.items()])
 
 
+def high_pass(freq, gain_db, corner, peak_db=0.0, peak_at=200e6):
+    """First-order high pass with an optional gain bump of peak_db (in dB, a Gaussian in log f)."""
+    x = 1j * freq / corner
+    bump = peak_db * np.exp(-(np.log10(freq / peak_at) / 0.15) ** 2)
+    return 10 ** ((gain_db + bump) / 20) * x / (1 + x)
+
+
+def lower_edge_of(corner, reference=2e9):
+    # |x|^2 / (1 + |x|^2) falls to half of its value at the reference
+    ratio = 0.5 * (reference / corner) ** 2 / (1 + (reference / corner) ** 2)
+    return corner * math.sqrt(ratio / (1 - ratio))
+
+
+def write_low_band(folder, hi=None, lo=None, freq=LOW_FREQ):
+    hi = dict(dict(s11=0.2 * (freq / 2e9) + 0j, s21=high_pass(freq, 10, 30e6), s12=0.02, s22=0.25 * (100e6 / freq) ** 0.5 + 0j),
+              **(hi or {}))
+    lo = dict(dict(s11=0.1 * (100e6 / freq) ** 0.5 + 0j, s21=high_pass(freq, 4, 45e6), s12=0.05, s22=0.3 * (freq / 2e9) + 0j),
+              **(lo or {}))
+    write_two_port(folder / "sp_lf_hi.txt", freq, hi["s11"], hi["s21"], hi["s12"], hi["s22"])
+    write_two_port(folder / "sp_lf_lo.txt", freq, lo["s11"], lo["s21"], lo["s12"], lo["s22"])
+
+
 def write_pair(folder, hi=None, lo=None, freq=FREQ, op_hi=None, op_lo=None):
     write_op(folder / "op_hi.txt", op_hi or cell_nodes())
     write_op(folder / "op_lo.txt", op_lo or cell_nodes())
@@ -56,6 +79,7 @@ def write_pair(folder, hi=None, lo=None, freq=FREQ, op_hi=None, op_lo=None):
     lo = dict(dict(s11=falling(freq), s21=butterworth(freq, 4, 45e9), s12=0.05, s22=0.5 * rising(freq)), **(lo or {}))
     write_two_port(folder / "sp_hi.txt", freq, hi["s11"], hi["s21"], hi["s12"], hi["s22"])
     write_two_port(folder / "sp_lo.txt", freq, lo["s11"], lo["s21"], lo["s12"], lo["s22"])
+    write_low_band(folder)
     return hi, lo
 
 
@@ -65,7 +89,8 @@ def test_known_two_ports(tmp_path):
     assert list(result) == ["s21_hi_db", "s21_lo_db", "bw_hi_ghz", "bw_lo_ghz", "s11_hi_db", "s11_lo_db",
                             "k_min", "mu_min", "s21_hi_2g_db", "s21_hi_35g_db", "s21_lo_2g_db",
                             "s21_lo_35g_db", "flat_hi_db", "flat_lo_db", "vce_upper_max_v", "vce_lower_min_v",
-                            "s22_hi_db", "s22_lo_db"]
+                            "s22_hi_db", "s22_lo_db", "lowedge_hi_mhz", "peak_hi_db", "lowedge_lo_mhz",
+                            "peak_lo_db", "s11_lf_hi_db", "s22_lf_hi_db", "s11_lf_lo_db", "s22_lf_lo_db"]
     assert result["s21_hi_db"] == pytest.approx(10 - 10 * math.log10(1 + (10 / 40) ** 4), abs=1e-6)
     assert result["s21_lo_db"] == pytest.approx(4 - 10 * math.log10(1 + (10 / 45) ** 4), abs=1e-6)
     assert result["bw_hi_ghz"] == pytest.approx(edge(40e9) / 1e9, abs=0.05)
@@ -77,6 +102,47 @@ def test_known_two_ports(tmp_path):
     assert result["flat_lo_db"] == pytest.approx(10 * math.log10((1 + (35 / 45) ** 4) / (1 + (2 / 45) ** 4)), abs=1e-6)
     assert result["vce_upper_max_v"] == pytest.approx(1.0)
     assert result["vce_lower_min_v"] == pytest.approx(0.9)
+
+
+def test_low_band(tmp_path):
+    write_pair(tmp_path)
+    result = sparam.measure(str(tmp_path))
+    assert result["lowedge_hi_mhz"] == pytest.approx(lower_edge_of(30e6) / 1e6, rel=0.01)
+    assert result["lowedge_lo_mhz"] == pytest.approx(lower_edge_of(45e6) / 1e6, rel=0.01)
+    # a plain high pass rises all the way to the reference, so it never peaks
+    assert result["peak_hi_db"] == pytest.approx(0.0, abs=1e-9)
+    # each worst match sits at its own end of 100 MHz to 2 GHz
+    assert result["s11_lf_hi_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+    assert result["s22_lf_hi_db"] == pytest.approx(20 * math.log10(0.25), abs=0.01)
+    assert result["s11_lf_lo_db"] == pytest.approx(20 * math.log10(0.1), abs=0.01)
+    assert result["s22_lf_lo_db"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+
+
+@pytest.mark.parametrize("peak_hi, peak_lo", [(1.4, 0.3), (0.3, 1.4)])
+def test_low_band_peaking_per_range(tmp_path, peak_hi, peak_lo):
+    write_pair(tmp_path)
+    write_low_band(tmp_path, hi=dict(s21=high_pass(LOW_FREQ, 10, 5e6, peak_db=peak_hi)),
+                   lo=dict(s21=high_pass(LOW_FREQ, 4, 5e6, peak_db=peak_lo)))
+    result = sparam.measure(str(tmp_path))
+    assert result["peak_hi_db"] == pytest.approx(peak_hi, abs=0.02)
+    assert result["peak_lo_db"] == pytest.approx(peak_lo, abs=0.02)
+
+
+def test_low_band_that_never_falls(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    write_low_band(tmp_path, lo=dict(s21=np.full(LOW_FREQ.shape, 1.5 + 0j)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sparam.main()
+    captured = capsys.readouterr()
+    assert figures(captured.out)["lowedge_lo_mhz"] == pytest.approx(10.0)
+    assert "lowedge_lo_mhz is the bottom of the sweep" in captured.err
+
+
+def test_low_band_sweep_must_start_at_10_mhz(tmp_path):
+    write_pair(tmp_path)
+    write_low_band(tmp_path, freq=np.logspace(8, math.log10(2e9), 50))
+    with pytest.raises(sparam.rf.MeasureError, match="does not cover 0.01 to 2 GHz"):
+        sparam.measure(str(tmp_path))
 
 
 def bump(freq, peak_db, centre):
@@ -189,6 +255,12 @@ def test_garbled_field(tmp_path, monkeypatch, capsys, text, message):
     write_pair(tmp_path)
     replace_field(tmp_path / "sp_hi.txt", 40, 3, text)
     fails(tmp_path, monkeypatch, capsys, message)
+
+
+def test_missing_low_band(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    (tmp_path / "sp_lf_hi.txt").unlink()
+    fails(tmp_path, monkeypatch, capsys, "sp_lf_hi.txt: no such data file")
 
 
 def test_missing_operating_point(tmp_path, monkeypatch, capsys):

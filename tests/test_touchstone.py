@@ -65,7 +65,7 @@ def test_printed_figures_are_unchanged(tmp_path):
     done = run_script("sparam", tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert len(lines) == 18 and all(" = " in line for line in lines)
+    assert len(lines) == 26 and all(" = " in line for line in lines)
     assert (tmp_path / "pocketwave_hi.s2p").is_file() and (tmp_path / "pocketwave_lo.s2p").is_file()
 
 
