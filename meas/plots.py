@@ -93,6 +93,13 @@ def sweeps(build, config):
             for corner in S21_CORNERS}
 
 
+def low_band_sweeps(build, config):
+    """S21 from 10 MHz at the same corners, from the sweep with the 1 uF bench block."""
+    return {corner: {name: rf.read_two_port(os.path.join(run_folder(build, "sparam", corner), f"sp_lf_{name}.txt"))
+                     for name in RANGES}
+            for corner in S21_CORNERS}
+
+
 def compression_sweeps(build, config):
     options = compression.parse(post_arguments(config, "compression"))
     folder = run_folder(build, "compression", "tt")
@@ -133,20 +140,28 @@ def save(figure, axes, path, title, run):
     plt.close(figure)
 
 
-def plot_s21(networks, path, run):
+def plot_s21(sweep_pair, path, run):
+    networks, low_band = sweep_pair
     figure, axes = new_figure()
     axes.axvspan(2, 35, color="0.94", zorder=0)
     for corner in S21_CORNERS:
         for name, style in (("hi", "-"), ("lo", "--")):
-            network = networks[corner][name]
-            axes.plot(network.f / 1e9, rf.db(network.s[:, 1, 0]), style, color=COLOURS[corner], linewidth=1.2,
+            # the low-band sweep below the first point of the main one
+            high, low = networks[corner][name], low_band[corner][name]
+            below = low.f < high.f[0]
+            freq = np.concatenate([low.f[below], high.f])
+            gain = np.concatenate([rf.db(low.s[below, 1, 0]), rf.db(high.s[:, 1, 0])])
+            axes.plot(freq / 1e9, gain, style, color=COLOURS[corner], linewidth=1.2,
                       label=f"{RANGES[name]}, {corner}")
     # the stop band falls to -70 dB, so the scale stops at -20 dB to keep the band's ripple visible
+    axes.set_xscale("log")
+    axes.set_xlim(0.01, 100)
     axes.set_ylim(bottom=-20)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S21 (dB)")
-    axes.legend(fontsize=7, ncol=2, loc="lower left")
-    save(figure, axes, path, "S21 of both ranges at tt, slow_hot and fast_cold (2 to 35 GHz shaded)", run)
+    axes.legend(fontsize=7, ncol=2, loc="lower center")
+    save(figure, axes, path, "S21 of both ranges at tt, slow_hot and fast_cold, 1 uF bench block below 1 GHz",
+         run)
 
 
 def plot_s11(networks, path, run):
@@ -219,6 +234,7 @@ def main(argv=None):
 
         # read everything before drawing, so a missing input leaves no plot behind
         networks = sweeps(options.build, config)
+        low_band = low_band_sweeps(options.build, config)
         levels = compression_sweeps(options.build, config)
         curve = noise_figure(options.build, config)
         for name, (source, output) in levels.items():
@@ -226,7 +242,7 @@ def main(argv=None):
                 raise rf.MeasureError(f"comp_{name}.txt gives a level that is not finite")
 
         drawn = [
-            (plot_s21, networks, "s21.png"),
+            (plot_s21, (networks, low_band), "s21.png"),
             (plot_s11, networks, "s11.png"),
             (plot_compression, levels, "compression.png"),
             (plot_noise, curve, "noise_figure.png"),

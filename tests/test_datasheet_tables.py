@@ -120,7 +120,8 @@ def test_datasheet_blocks_replaced_in_place(tmp_path):
     assert done.returncode == 0, done.stderr
     first = sheet.read_text()
     assert first.startswith("# demo\n\nText before the tables.\n")
-    assert first.endswith("<!-- model figures: end -->\n\nText after the tables.\n")
+    assert first.endswith("<!-- DC block table: end -->\n\nText after the tables.\n")
+    assert "The DC block rows are not in this configuration." in first
     assert "| gain_last |" in first and RUN in first
     assert first.index("| gain_last |") < first.index("Text between the tables.")
 
@@ -183,3 +184,51 @@ def test_bench_of_unknown_source_fails(tmp_path):
     config.write_text('[[spec]]\nname = "odd"\nfigure = "mystery.gain_db"\nmin = 1\n')
     with pytest.raises(datasheet_tables.TableError, match="bench mystery, whose source is not known"):
         datasheet_tables.tables(str(tmp_path), [str(config)], RUN)
+
+
+def dcblock_rows(values):
+    """DC block rows as the configuration writes them, with entries (value, where, unit) per row."""
+    collected = []
+    for event in ("startup", "fall", "rise"):
+        for kind, unit in (("settle", "us"), ("overshoot", "%")):
+            name = f"dcblock_{event}_{kind}"
+            row = {"name": name, "figure": f"dcblock.{event}_{kind}_{'us' if kind == 'settle' else 'pct'}",
+                   "max": 5 if kind == "settle" else 10, "unit": unit}
+            collected.append((row, [(value, where, unit) for where, value in values(event, kind)], {}))
+    return collected
+
+
+def test_dcblock_table_orders_blocks_and_takes_the_worst_corner():
+    def values(event, kind):
+        # 10 nF is the slowest, and slow_hot is worse than fast_cold only after the rising edge
+        base = {"100p": 0.4, "1n": 1.2, "10n": 3.0}
+        for block in ("10n", "100p", "1n"):
+            tt = base[block] * (1 if kind == "settle" else 2)
+            hot = tt * (1.5 if event == "rise" else 1.1)
+            cold = tt * (1.2 if event == "rise" else 1.3)
+            yield f"tt cblock={block}", tt
+            yield f"slow_hot cblock={block}", hot
+            yield f"fast_cold cblock={block}", cold
+
+    text = datasheet_tables.dcblock_table(dcblock_rows(values), RUN)
+    lines = text.splitlines()
+    assert [line.split(" | ")[0] for line in lines[2:]] == ["| 100 pF", "| 1 nF", "| 10 nF"]
+    cells = [cell.strip() for cell in lines[4].strip("|").split(" | ")]
+    assert cells[1] == "3.000 us, 3.900 us at fast_cold"
+    assert cells[5] == "3.000 us, 4.500 us at slow_hot"
+    assert cells[6] == "6.000 %, 9.000 % at slow_hot"
+    assert cells[-1] == RUN
+
+
+def test_dcblock_table_marks_a_miss():
+    def values(event, kind):
+        yield "tt cblock=10n", 6.0 if (event, kind) == ("startup", "settle") else 1.0
+    cells = datasheet_tables.dcblock_table(dcblock_rows(values), RUN).splitlines()[2].split(" | ")
+    assert cells[1].strip() == "6.000 us, missed"
+
+
+def test_dcblock_value_in_other_units_fails():
+    def values(event, kind):
+        yield "tt cblock=10nF", 1.0
+    with pytest.raises(datasheet_tables.TableError, match="is not a value in p, n or u"):
+        datasheet_tables.dcblock_table(dcblock_rows(values), RUN)

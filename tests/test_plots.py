@@ -14,6 +14,7 @@ from helpers import write_two_port, write_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREQ = np.geomspace(1e9, 100e9, 41)
+LOW_FREQ = np.geomspace(10e6, 2.2e9, 40)
 BOLTZMANN = 1.380649e-23
 
 # the compression bench's windows, as its post line in the project's configuration gives them
@@ -51,6 +52,10 @@ def write_build(folder):
         run.mkdir(parents=True)
         write_two_port(run / "sp_hi.txt", FREQ, 0.1, response(12 + shift, 60), 0.001, 0.2)
         write_two_port(run / "sp_lo.txt", FREQ, 0.12, response(4.5 + shift / 2, 65), 0.002, 0.2)
+        for name, gain in (("hi", 12 + shift), ("lo", 4.5 + shift / 2)):
+            corner_hz = 1j * LOW_FREQ / 30e6
+            write_two_port(run / f"sp_lf_{name}.txt", LOW_FREQ, 0.1, 10 ** (gain / 20) * corner_hz / (1 + corner_hz),
+                           0.001, 0.2)
 
     run = folder / "spec" / "compression" / "tt"
     run.mkdir(parents=True)
@@ -118,6 +123,18 @@ def test_touchstone_preferred_over_wrdata(build):
     assert rf.db(networks["slow_hot"]["hi"].s[0, 1, 0]) == pytest.approx(10.5, abs=0.01)
 
 
+def test_low_band_read_per_corner(build):
+    low_band = plots.low_band_sweeps(str(build), config())
+    # 12 dB less 1.5 dB at slow_hot, 3 dB under it at the 30 MHz corner
+    assert rf.s21_db(low_band["slow_hot"]["hi"], 30e6) == pytest.approx(10.5 - 10 * math.log10(2), abs=0.05)
+    assert rf.s21_db(low_band["fast_cold"]["lo"], 2e9) == pytest.approx(5.25, abs=0.01)
+
+
+def test_missing_low_band_fails_before_any_plot(build, out, capsys):
+    (build / "spec" / "sparam" / "tt" / "sp_lf_hi.txt").unlink()
+    failure(build, out, capsys, "sp_lf_hi.txt: no such data file")
+
+
 def failure(build, out, capsys, message):
     with pytest.raises(SystemExit) as stop:
         plots.main([str(build), "--out", str(out)])
@@ -133,8 +150,8 @@ def test_missing_sparam_file_fails_before_any_plot(build, out, capsys):
 
 
 def test_missing_corner_fails(build, out, capsys):
-    (build / "spec" / "sparam" / "fast_cold" / "sp_hi.txt").unlink()
-    (build / "spec" / "sparam" / "fast_cold" / "sp_lo.txt").unlink()
+    for path in (build / "spec" / "sparam" / "fast_cold").iterdir():
+        path.unlink()
     (build / "spec" / "sparam" / "fast_cold").rmdir()
     failure(build, out, capsys, "fast_cold: no run folder")
 
