@@ -1,6 +1,6 @@
 pocketwave gain array transadmittance at 10 GHz, high range
 
-xdut b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6 vcas rng 0 pw_array
+xdut b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6 vcas rng rngn 0 pw_array
 
 * all six landings driven together from one base source
 vbb bb 0 dc 0.95 ac 1
@@ -23,6 +23,7 @@ vc6 c6 0 dc {min(2.5, vdd - 1.1)}
 lcas vcas cascode 1m
 vcas cascode 0 dc 2.0
 vrng rng 0 dc 1.2
+vrngn rngn 0 dc 0
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ pocketwave base line Bragg frequency and image impedance, both ranges
 .include netlist/pw_array.spice
 xline in t1 t2 t3 t4 t5 t6 vbb 0 pw_base_line
 xarray t1 t2 t3 t4 t5 t6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6
-+ vcas rng 0 pw_array
++ vcas rng rngn 0 pw_array
 
 * port through the bench DC block
 vin src 0 dc 0 ac 1
@@ -17,6 +17,8 @@ vcc line 0 dc {min(2.5, vdd - 1.1)}
 vcas vcas 0 dc {0.5*min(2.5, vdd - 1.1) + 0.65}
 * range switch gate at 1.2 V, the upper bound of the level that pw_rngs makes from VCC
 vrng rng 0 dc 1.2
+* damping switch gate, the inverse level: low in the high range, 1.2 V in the low range
+vrngn rngn 0 dc 0
 rc1 c1 line 1m
 rc2 c2 line 1m
 rc3 c3 line 1m
@@ -77,8 +79,10 @@ let cfeed20 = 20*74.6e-18
 dowhile range < 2
   if range = 0
     alter vrng dc = $&vhigh
+    alter vrngn dc = 0
   else
     alter vrng dc = 0
+    alter vrngn dc = $&vhigh
   end
 
   * trim VBB for 3 mA per cell, 43 uV resolution after 14 halvings

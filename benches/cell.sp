@@ -1,7 +1,7 @@
 pocketwave cell S-parameters, both ranges
 
 * The line sits at VCC less the drop of the largest termination, clamped at 2.5 V.
-xdut b c mid emit vcas rng 0 pw_cell
+xdut b c mid emit vcas rng rngn 0 pw_cell
 
 * port 1 and base bias tee
 vin in 0 dc 0 ac 1 portnum 1 z0 50
@@ -19,6 +19,7 @@ vcc line 0 dc {min(2.5, vdd - 1.1)}
 lcas vcas cascode 1m
 vcas cascode 0 dc 2.0
 vrng rng 0 dc 1.2
+vrngn rngn 0 dc 0
 
 .control
 set num_threads=1
@@ -74,12 +75,15 @@ let gm_hi_low_gate = 0
 dowhile pass < 3
   if pass = 0
     alter vrng dc = $&vgate
+    alter vrngn dc = 0
   end
   if pass = 1
     alter vrng dc = 0
+    alter vrngn dc = $&vgate
   end
   if pass = 2
     alter vrng dc = $&vgate_low
+    alter vrngn dc = 0
   end
 
   * trim VBB for 3.0 mA by bisection, and VCAS for a 0.1 V lower Vce on the upper HBT

@@ -4,7 +4,7 @@ pocketwave model parameters: cell Y-parameters at 10 GHz
 .include cells.spice
 .include model_in.spice
 
-xdut b c mid emit vcas rng 0 pw_cell
+xdut b c mid emit vcas rng rngn 0 pw_cell
 
 * port 1 and base bias tees
 vin in 0 dc 0 ac 1 portnum 1 z0 50
@@ -22,6 +22,7 @@ vcc line 0 dc {min(2.5, vdd - 1.1)}
 lcas vcas cascode 1m
 vcas cascode 0 dc 2.0
 vrng rng 0 dc {gate_hi}
+vrngn rngn 0 dc 0
 
 .control
 set num_threads=1
@@ -44,8 +45,10 @@ let vbe = 0
 dowhile pass < 2
   if pass = 0
     alter vrng dc = $&gate_hi
+    alter vrngn dc = 0
   else
     alter vrng dc = 0
+    alter vrngn dc = $&gate_hi
   end
 
   * trim VBB for 3.0 mA by bisection, and VCAS for a 0.1 V lower Vce on the upper HBT

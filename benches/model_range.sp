@@ -6,16 +6,17 @@ pocketwave model parameters: range-switch gate level and its step response
 * RANGE pin through the pin buffer into the switch-gate generator, which drives the six cells' gates.
 * RUN stands at VCC, as the enable block holds it once the amplifier is on.
 xbuf range rng vddl 0 pw_pinbuf
-xrngs rng vcc rngs vcc 0 pw_rngs
+xrngs rng vcc rngs rngsn vcc 0 pw_rngs
 cwrngs rngs 0 30f
+cwrngsn rngsn 0 30f
 
 * gate load: the six cells at a nominal bias
-x1 b c m1 e1 cascode rngs 0 pw_cell
-x2 b c m2 e2 cascode rngs 0 pw_cell
-x3 b c m3 e3 cascode rngs 0 pw_cell
-x4 b c m4 e4 cascode rngs 0 pw_cell
-x5 b c m5 e5 cascode rngs 0 pw_cell
-x6 b c m6 e6 cascode rngs 0 pw_cell
+x1 b c m1 e1 cascode rngs rngsn 0 pw_cell
+x2 b c m2 e2 cascode rngs rngsn 0 pw_cell
+x3 b c m3 e3 cascode rngs rngsn 0 pw_cell
+x4 b c m4 e4 cascode rngs rngsn 0 pw_cell
+x5 b c m5 e5 cascode rngs rngsn 0 pw_cell
+x6 b c m6 e6 cascode rngs rngsn 0 pw_cell
 vbb b 0 dc 0.9
 vcas cascode 0 dc 2.0
 vline c 0 dc {min(2.5, vdd - 1.1)}

@@ -7,10 +7,11 @@ pocketwave model parameters: cell transconductance against a 10 GHz tone
 * The cell runs at the trimmed bias of the Y-parameter run, both ranges.
 * Its collector sees the load of the whole output swing, half the collector line times the six cells,
 * and the feed is raised by the drop of the bias current in that load.
-xdut b c mid emit cascode rng 0 pw_cell
+xdut b c mid emit cascode rng rngn 0 pw_cell
 vtone b 0 dc {vbb_hi} sin({vbb_hi} 10m 10e9)
 vcas cascode 0 dc {vcas_hi}
 vrng rng 0 dc {gate_hi}
+vrngn rngn 0 dc 0
 vsense c load dc 0
 rload load feed {load_ohm}
 vfeed feed 0 dc {min(2.5, vdd - 1.1) + 3m*load_ohm}
@@ -42,6 +43,7 @@ let amplitudes[7] = 0.28
 let amplitudes[8] = 0.4
 let amplitudes[9] = 0.56
 let bias = @vtone[dc]
+let gate_hi = @vrng[dc]
 let level = 0
 let step = 0
 let pass = 0
@@ -50,6 +52,7 @@ let pass = 0
 dowhile pass < 2
   if pass = 1
     alter vrng dc = 0
+    alter vrngn dc = $&gate_hi
     let bias = @vcaslo[dc]
     alter vcas dc = $&bias
     let bias = @vbblo[dc]

@@ -11,12 +11,11 @@ set r2_l 0.5
 set switch_w 150
 set switch_l 0.13
 set switch_ng 30
-set damp_w 16
+set damp_w 4
 set damp_l 0.13
-set damp_ng 4
 set rl_w 8
 set rl_l 0.5
-set cl_side 4.5
+set cl_side 5.2
 set rg_w 0.5
 set rg_l 20
 set rd_w 20
@@ -37,6 +36,7 @@ set cells 6
 set gnd_strap {0 8}
 set rng_strap {10 12}
 set vcas_strap {14 16}
+set rngn_strap {18 20}
 
 # rppd rows repeat every 1.88 um when m > 1
 set res_row 1.88
@@ -117,8 +117,8 @@ proc bar_cuts {x1 x2 y m side} {
 
 proc draw_cell {k} {
     global ox pitch input_nx cascode_nx r1_w r1_l r1_m r2_w r2_l switch_w switch_l switch_ng
-    global damp_w damp_l damp_ng rl_w rl_l cl_side
-    global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_side res_row gnd_strap rng_strap vcas_strap
+    global damp_w damp_l rl_w rl_l cl_side
+    global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_side res_row gnd_strap rng_strap vcas_strap rngn_strap
     set ox [expr {($k - 1) * $pitch}]
 
     # cascode-base bypass and its damping resistor
@@ -149,36 +149,13 @@ proc draw_cell {k} {
     set base_y 42.6
     feed B$k $centre $base_y 1
 
-    # Low-range damping switch under the base. Its NWell is the generator's own (active plus 0.31 um)
-    # with one bump for the tie, because the well's junction capacitance lands on the base line's tap.
-    set damp_y 37.5
-    set damp_finger [expr {double($damp_w) / $damp_ng}]
-    set damp_edge [expr {$damp_y - $damp_finger / 2.0}]
-    place sg13g2::sg13_lv_pmos xm2_$k [expr {$centre - 0.51 * $damp_ng / 2.0 - 0.46}] \
-        [expr {$damp_edge - 0.405}] w $damp_finger l $damp_l nf $damp_ng \
-        guard 0 conn_gates 1 botc 0 viadrn -40 viasrc +40
-    set tie [expr {$centre - 0.51 * $damp_ng / 2.0}]
-    set tie_bottom [expr {$damp_edge - 0.785}]
-    rect nwell [expr {$tie - 0.42}] [expr {$tie_bottom - 0.24}] [expr {$tie + 0.42}] $damp_edge
-    rect nsd [expr {$tie - 0.18}] $tie_bottom [expr {$tie + 0.18}] [expr {$tie_bottom + 0.36}]
-    rect m1 [expr {$tie - 0.13}] [expr {$tie_bottom + 0.03}] [expr {$tie + 0.13}] [expr {$damp_edge + 0.1}]
-    cut nsc [expr {$tie - 0.1}] [expr {$tie_bottom + 0.08}] [expr {$tie + 0.1}] [expr {$tie_bottom + 0.28}]
-
-    # The generator puts drains on the outer strips, so its drain vias (top) go to the base, as the
-    # schematic's junction areas have it, and its source vias (bottom) go to RL.
-    rect m2 [expr {$centre - 1.12}] [expr {$damp_y + 0.2}] [expr {$centre + 1.12}] [expr {$damp_y + 1.6}]
-    cut via2 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$damp_y + 1.2}]
-    rect m3 [expr {$centre - 0.3}] [expr {$damp_y + 0.6}] [expr {$centre + 0.3}] [expr {$base_y + 0.31}]
-
-    # switch gate along Metal2 to the range switch's gate
-    set damp_gate [expr {$damp_y + $damp_finger / 2.0 + 0.225}]
-    rect m2 [expr {$centre + 0.7}] [expr {$damp_gate - 0.3}] 105.6 $damp_gate
-
-    # drain to RL, RL to CL, CL down to GND
-    set rl_y [expr {$damp_y - 4.1}]
+    # Low-range damping branch under the base: RL from the base, CL, then the damping switch to GND.
+    # The switch sits at the ground end, so the base tap carries no well or drain junction, and
+    # CL's lower plate faces the switch.
+    set rl_y 38.0
+    cut via2 [expr {$centre - 0.3}] [expr {$rl_y + 0.31}] [expr {$centre + 0.3}] [expr {$rl_y + 0.675}]
+    rect m3 [expr {$centre - 0.3}] [expr {$rl_y + 0.31}] [expr {$centre + 0.3}] [expr {$base_y + 0.31}]
     set rl_x [expr {$centre - $rl_w / 2.0}]
-    rect m2 [expr {$centre - 0.61}] [expr {$damp_y - 1.8}] [expr {$centre + 0.61}] [expr {$damp_y - 0.5}]
-    rect m2 [expr {$centre + 0.1}] [expr {$rl_y + 0.3}] [expr {$centre + 0.61}] [expr {$damp_y - 1.0}]
     place sg13g2::rppd xrl$k $rl_x [expr {$rl_y - 0.68}] w $rl_w l $rl_l b 0 bar 0 guard 0
     set cl_y [expr {$rl_y - 2.4}]
     set cl_x [expr {$centre - 1.45 - $cl_side / 2.0}]
@@ -187,8 +164,40 @@ proc draw_cell {k} {
     place sg13g2::cap_cmim xcl$k [expr {$cl_x - $cl_side / 2.0 - 0.6}] [expr {$cl_y - $cl_side / 2.0 - 0.6}] \
         w $cl_side l $cl_side
     rect m6 $cl_x [expr {$cl_y - 1.0}] [expr {$centre + 1.0}] [expr {$cl_y + 1.0}]
-    rect m5 [expr {$cl_x - $cl_side / 2.0 - 0.6}] 1 [expr {$cl_x + 0.5}] $cl_y
-    cut via4 [expr {$cl_x - $cl_side / 2.0 - 0.2}] 1.5 [expr {$cl_x + 0.2}] 6.5
+
+    # Damping switch, one finger: the left strip (drain, upper vias) takes CL's lower plate on a
+    # Metal5 column, the right strip (source, lower vias) goes to GND, the gate to the RNGN strap.
+    set damp_x 88.0
+    set damp_y 22.0
+    set plate_left [expr {$cl_x - $cl_side / 2.0 - 0.6}]
+    place sg13g2::sg13_lv_nmos xm2_$k $damp_x $damp_y w $damp_w l $damp_l nf 1 \
+        guard 0 conn_gates 1 botc 0 viadrn -40 viasrc +40
+    set drain_bottom [expr {$damp_y + 0.6 * $damp_w + 0.1}]
+    set drain_top [expr {$damp_y + $damp_w - 0.1}]
+    set drain_mid [expr {($drain_bottom + $drain_top) / 2.0}]
+    rect m2 [expr {$damp_x - 1.0}] $drain_bottom [expr {$damp_x + 0.25}] $drain_top
+    foreach layer {via2 via3 via4} {
+        cut $layer [expr {$damp_x - 0.9}] [expr {$drain_mid - 0.31}] [expr {$damp_x - 0.1}] [expr {$drain_mid + 0.31}]
+    }
+    rect m5 $plate_left [expr {$drain_mid - 0.5}] [expr {$damp_x}] [expr {$cl_y - $cl_side / 2.0}]
+
+    # source and its substrate tie, down to the GND strap
+    set source_top [expr {$damp_y + 0.5 * $damp_w - 0.1}]
+    rect m2 [expr {$damp_x + 0.56}] [expr {$damp_y + 0.5}] [expr {$damp_x + 3.6}] $source_top
+    rect ptap [expr {$damp_x + 1.6}] [expr {$damp_y + 0.3}] [expr {$damp_x + 2.8}] [expr {$source_top + 0.2}]
+    rect m1 [expr {$damp_x + 1.6}] [expr {$damp_y + 0.5}] [expr {$damp_x + 3.6}] $source_top
+    cut ptapc [expr {$damp_x + 1.8}] [expr {$damp_y + 0.5}] [expr {$damp_x + 2.6}] $source_top
+    cut via1 [expr {$damp_x + 2.8}] [expr {$damp_y + 0.5}] [expr {$damp_x + 3.6}] $source_top
+    cut via2 [expr {$damp_x + 2.8}] [expr {$damp_y + 0.5}] [expr {$damp_x + 3.6}] $source_top
+    rect m3 [expr {$damp_x + 2.8}] 1 [expr {$damp_x + 3.6}] $source_top
+    cut via3 [expr {$damp_x + 2.8}] 1.5 [expr {$damp_x + 3.6}] 6.5
+
+    # gate over and down to the RNGN strap
+    set gate_y [expr {$damp_y + $damp_w + 0.3}]
+    rect m2 [expr {$damp_x - 2.1}] $gate_y [expr {$damp_x + 0.66}] [expr {$gate_y + 0.3}]
+    rect m2 [expr {$damp_x - 2.1}] [expr {[lindex $rngn_strap 0] + 0.2}] [expr {$damp_x - 1.4}] [expr {$gate_y + 0.3}]
+    cut via2 [expr {$damp_x - 2.1}] [expr {[lindex $rngn_strap 0] + 0.3}] [expr {$damp_x - 1.4}] [expr {[lindex $rngn_strap 1] - 0.1}]
+    cut via3 [expr {$damp_x - 2.1}] [expr {[lindex $rngn_strap 0] + 0.3}] [expr {$damp_x - 1.4}] [expr {[lindex $rngn_strap 1] - 0.1}]
 
     # cascode HBT and the middle node
     set q2_x [expr {$centre - 1.85 * ($cascode_nx - 1) / 2.0}]
@@ -276,7 +285,6 @@ proc draw_cell {k} {
     set rg_bottom [expr {$gate + 0.29 - $rg_l - 0.86}]
     place sg13g2::rppd xrg$k 105 $rg_bottom w $rg_w l $rg_l b 0 bar 0 guard 0
     rect m2 104.9 11.0 105.6 [expr {$rg_bottom + 0.375}]
-    rect m2 104.9 $gate 105.6 $damp_gate
     rect m3 104.9 10.2 105.6 11.9
     cut via2 104.9 11.0 105.6 11.9
     cut via3 104.9 10.2 105.6 11.8
@@ -307,11 +315,13 @@ rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $rng_strap 0] $right [lindex $rng_strap 1]
 rect m4 -2 [lindex $vcas_strap 0] $right [lindex $vcas_strap 1]
+rect m4 -2 [lindex $rngn_strap 0] $right [lindex $rngn_strap 1]
 rect ptap -1.5 2.5 [expr {$right - 0.5}] 5.5
 cut ptapc -1 3 [expr {$right - 1}] 5
 tag GND m4 0 4
 tag RNG m4 0 11
 tag VCAS m4 0 15
+tag RNGN m4 0 19
 
 foreach item $contacts {
     lassign $item layer x1 y1 x2 y2

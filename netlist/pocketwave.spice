@@ -14,7 +14,7 @@ xenable ENH C1 KILL RUN LGB VCC GND pw_enable
 xiref IREF KILL RUN NG PG ISUP VCC GND pw_iref
 xreplica PG NG KILL LGB RNGS VBB VCAS VBB REPM REPE VCC GND pw_replica
 xvcas PG KILL C1 REPE REPM VCAS VCC GND pw_vcas
-xrngs RNG RUN RNGS VCC GND pw_rngs
+xrngs RNG RUN RNGS RNGSN VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * operating-point hints on the nets between the blocks
@@ -38,7 +38,7 @@ xsup VCC ENH ISUP VCS C1 GND pw_csup
 * lines and array
 xbase RFIN B1 B2 B3 B4 B5 B6 VBB GND pw_base_line
 xarray B1 B2 B3 B4 B5 B6 C1 C2 C3 C4 C5 C6 M1 M2 M3 M4 M5 M6 E1 E2 E3 E4 E5 E6
-+ VCAS RNGS GND pw_array
++ VCAS RNGS RNGSN GND pw_array
 xcoll RFOUT C1 C2 C3 C4 C5 C6 VCS GND pw_coll_line
 
 * wire-load estimates, routing between the blocks

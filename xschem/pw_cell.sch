@@ -10,6 +10,7 @@ C {devices/iopin.sym} 60 -760 0 0 {name=p6 lab=M}
 C {devices/iopin.sym} 60 -730 0 0 {name=p7 lab=E}
 C {devices/ipin.sym} 60 -640 0 0 {name=p3 lab=VCAS}
 C {devices/ipin.sym} 60 -610 0 0 {name=p4 lab=RNG}
+C {devices/ipin.sym} 60 -550 0 0 {name=p8 lab=RNGN}
 C {devices/iopin.sym} 60 -580 0 0 {name=p5 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l1 sig_type=std_logic lab=C}
@@ -37,19 +38,19 @@ C {devices/lab_pin.sym} 820 -150 0 1 {name=l18 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RG w=0.5e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l19 sig_type=std_logic lab=RNG}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l20 sig_type=std_logic lab=GATE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.56p ad=3.04p ps=26.28u pd=17.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l31 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l32 sig_type=std_logic lab=DAMP}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l29 sig_type=std_logic lab=DAMPC}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l30 sig_type=std_logic lab=RNGN}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l31 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l32 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RL w=8e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -90 0 0 {name=l33 sig_type=std_logic lab=DAMP}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l34 sig_type=std_logic lab=DAMPC}
-C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CL model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l35 sig_type=std_logic lab=DAMPC}
-C {devices/lab_pin.sym} 200 90 0 0 {name=l36 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 200 -90 0 0 {name=l33 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l34 sig_type=std_logic lab=DAMP}
+C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CL model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l35 sig_type=std_logic lab=DAMP}
+C {devices/lab_pin.sym} 200 90 0 0 {name=l36 sig_type=std_logic lab=DAMPC}
 C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RD w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=5}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l21 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l22 sig_type=std_logic lab=BYPASS}
@@ -69,10 +70,12 @@ T {7 ohm, high range with Ron} 640 -320 0 0 0.2 0.2 {}
 T {37.7 ohm, sets low range} 640 -170 0 0 0.2 0.2 {}
 T {150u puts Ron near 4 ohm with 1.2 V on the gate} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
-T {low-range input damping, on when RNG is low} 260 -240 0 0 0.2 0.2 {}
+T {low-range input damping, on when RNGN is high} 260 -240 0 0 0.2 0.2 {}
 T {The switch's off capacitance across R2 gives the base a negative real part in the low range,} 260 -140 0 0 0.2 0.2 {}
-T {so M2 puts 25 ohm and 31 fF on the base there. Off in the high range, it adds only capacitance.} 260 -120 0 0 0.2 0.2 {}
-T {Its loss near 35 GHz also offsets the drawn switch's finger metal on TAP, which bypasses R2.} 260 -100 0 0 0.2 0.2 {}
+T {so RL, M2 (about 170 ohm on) and CL put about 195 ohm and 41 fF on the base there. M2 sits at the ground end,} 260 -120 0 0 0.2 0.2 {}
+T {so the base tap holds no well junction, and CL's lower plate faces M2. In the high range the branch} 260 -100 0 0 0.2 0.2 {}
+T {hangs on M2's few fF of drain only. Its loss near 35 GHz offsets the switch's finger metal on TAP.} 260 -80 0 0 0.2 0.2 {}
+T {4u at 1.15 V has the old PMOS's resistance and tracks it better} 260 160 0 0 0.2 0.2 {}
 T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
 T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
 T {460 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}

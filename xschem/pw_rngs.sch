@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} 60 -1000 0 0 {name=p1 lab=RNG}
 C {devices/ipin.sym} 60 -970 0 0 {name=p2 lab=RUN}
 C {devices/opin.sym} 60 -940 0 0 {name=p3 lab=RNGS}
+C {devices/opin.sym} 60 -850 0 0 {name=p6 lab=RNGSN}
 C {devices/iopin.sym} 60 -910 0 0 {name=p4 lab=VCC}
 C {devices/iopin.sym} 60 -880 0 0 {name=p5 lab=GND}
 T {gate level reference} 220 -1060 0 0 0.3 0.3 {}
@@ -137,6 +138,29 @@ C {sg13g2_pr/cap_cmim.sym} 1220 100 0 0 {name=CRS model=cap_cmim w=26e-6 l=26e-6
 C {devices/lab_pin.sym} 1220 70 0 0 {name=lCRSp sig_type=std_logic lab=RNGS}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=lCRSm sig_type=std_logic lab=GND}
 T {1 pF, the cells follow no faster than the replica} 1260 30 0 0 0.2 0.2 {}
+T {inverse level, the damping switches' gates} 1500 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -500 0 0 {name=MEP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1560 -470 0 1 {name=lMEPd sig_type=std_logic lab=RNGDN}
+C {devices/lab_pin.sym} 1520 -500 0 0 {name=lMEPg sig_type=std_logic lab=RNGD}
+C {devices/lab_pin.sym} 1560 -530 0 1 {name=lMEPs sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1560 -500 0 1 {name=lMEPb sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -300 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1560 -330 0 1 {name=lMENd sig_type=std_logic lab=RNGDN}
+C {devices/lab_pin.sym} 1520 -300 0 0 {name=lMENg sig_type=std_logic lab=RNGD}
+C {devices/lab_pin.sym} 1560 -270 0 1 {name=lMENs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1560 -300 0 1 {name=lMENb sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1540 -100 0 0 {name=RRSN w=0.5e-6 l=120e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1540 -130 0 0 {name=lRRSNp sig_type=std_logic lab=RNGDN}
+C {devices/lab_pin.sym} 1540 -70 0 0 {name=lRRSNm sig_type=std_logic lab=RNGSN}
+T {60k} 1580 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1540 100 0 0 {name=CRSN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 70 0 0 {name=lCRSNp sig_type=std_logic lab=RNGSN}
+C {devices/lab_pin.sym} 1540 130 0 0 {name=lCRSNm sig_type=std_logic lab=GND}
+T {2 pF, the same time constant as RNGS with the range switches on it} 1580 30 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 500 0 0 {name=hints only_toplevel=false value=".nodeset v(na)=1.74 v(nb)=1.78 v(sa)=0.75 v(sb1)=0.75 v(sb)=0.69 v(sc)=0.82 v(scb)=0.74
 .nodeset v(vref)=1.15 v(strt)=0.015
 .nodeset v(xqa.t)=0.18 v(xqb.t)=0.03 v(xqc.t)=0.19"}
