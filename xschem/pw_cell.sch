@@ -72,10 +72,10 @@ T {150u puts Ron near 4 ohm with 1.2 V on the gate} 860 -200 0 0 0.2 0.2 {}
 T {10k floats the gate, lowers Coff} 1040 -170 0 0 0.2 0.2 {}
 T {low-range input damping, on when RNGN is high} 260 -240 0 0 0.2 0.2 {}
 T {The switch's off capacitance across R2 gives the base a negative real part in the low range,} 260 -140 0 0 0.2 0.2 {}
-T {so RL, M2 (about 170 ohm on) and CL put about 195 ohm and 41 fF on the base there. M2 sits at the ground end,} 260 -120 0 0 0.2 0.2 {}
-T {so the base tap holds no well junction, and CL's lower plate faces M2. In the high range the branch} 260 -100 0 0 0.2 0.2 {}
-T {hangs on M2's few fF of drain only. Its loss near 35 GHz offsets the switch's finger metal on TAP.} 260 -80 0 0 0.2 0.2 {}
-T {4u at 1.15 V has the old PMOS's resistance and tracks it better} 260 160 0 0 0.2 0.2 {}
+T {so RL, M2 and CL put about 195 ohm and 41 fF on the base there. M2 sits at the ground end, so the} 260 -120 0 0 0.2 0.2 {}
+T {base tap holds no well or drain junction, and CL's lower plate faces M2. Off, M2 leaves a few fF in} 260 -100 0 0 0.2 0.2 {}
+T {series with CL. The branch's loss near 35 GHz also offsets the switch's finger metal on TAP.} 260 -80 0 0 0.2 0.2 {}
+T {4u: 150 to 200 ohm on at 1.15 V over the corners} 260 160 0 0 0.2 0.2 {}
 T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
 T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
 T {460 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}
