@@ -145,3 +145,32 @@ The logic fault swaps the gates of the level shifter's input pair, so the amplif
 
 The bias bench measures the replica loop with the 100 pF DC block of every bench. A larger coupling capacitor hangs on VBB through the source and the base-line termination. In copies of the function run at tt with 220 pF, 470 pF and 1 nF the VCC current settles 695 ns, 1074 ns and not within 1.5 us after a rising RANGE edge (380 ns with 100 pF), and with 1 nF it rings with a period of about 1.4 us between 12.5 and 34.6 mA. The datasheet gives 100 pF as the characterized value. A loop compensated for a larger capacitor is not built.
 
+
+## The damping switch moved to the ground end
+
+The low-range damping PMOS had its NWell on the base, so every base tap carried a well junction that neither the PSP model nor the extraction counts. The branch is now B, RL (25 ohm), CL and an sg13_lv_nmos of 4 um to GND, in that order, with CL's lower plate toward the switch. The base tap holds the HBT base, its metal, RL's terminal and nothing with a junction, and the NMOS drain's junction is in the model through ad and pd. Counting the old well with a drawn kit diode was the other way out, but the well's upper estimate (10.8 fF a tap) had already taken the low-range Bragg frequency to 59.6 GHz at slow_cold, so it would have cost a row that the switch at the ground end keeps.
+
+The switch's gate comes from a new output of pw_rngs, RNGSN. An inverter on VREF driven by RNGD makes the inverse level, and its own 60k and 2 pF filter it, so it moves with RNGS. The larger capacitor stands in for the load of the six range switches on RNGS. In the model_range deck the time constants were:
+
+| Corner | RNGS fall, rise | RNGSN rise, fall | Level |
+|---|---|---|---|
+| tt | 149, 150 ns | 143, 126 ns | 1.148 V both |
+| slow_hot | 167, 169 ns | 173, 153 ns | 1.144 and 1.140 V |
+
+With the amplifier disabled VREF collapses and both levels fall with it. CL blocks DC, so the switch cannot hold a cell's base in any state. At 1.15 V on its gate the 4 um NMOS has 151 to 197 ohm over the corners, against 112 to 218 ohm for the old PMOS at its own gate drive.
+
+Attempts, each on the drawn and extracted array (sparam and bragg benches, figures at tt, slow_hot, slow_cold, fast_cold):
+
+| Attempt | s21_lo (dB) | bw_hi (GHz) | flat_lo (dB) | bragg_base_lo (GHz) |
+|---|---|---|---|---|
+| Before: PMOS on the base, well not counted | 4.43, 3.38, 3.72, 5.51 | 59.7, 50.2, 52.0, 67.7 | 0.49, 0.92, 0.93, 0.59 | 64.4, 62.8, 62.4, 66.2 |
+| 1: NMOS at the ground end, CL 4.5 um | 4.90, 3.79, 4.16, 5.93 | 58.6, 49.9, 51.7, 67.5 | 0.81, 0.71, 0.64, 1.34 | 66.7 at tt |
+| 2: CL 5.2 um | 4.49, 3.40, 3.74, 5.54 | 58.4, 49.8, 51.6, 67.4 | 0.55, 0.82, 0.91, 0.89 | 64.8, 62.5, 62.4, 67.7 |
+
+Attempt 1 left the low range 0.4 dB high, 0.07 dB under its 6 dB ceiling at fast_cold, and peaking toward 35 GHz. In a copy of the tt and fast_cold runs, 12 fF of ideal capacitance on each base tap brought s21_lo from 4.90 to 4.66 dB and from 5.93 to 5.71 dB. So about half of the rise is the old PMOS's own capacitance (its gate to the range switch's gate node), which loaded the base in the low range, and the rest is the loss that went with it. A larger CL gives both back. R2 stayed at 37.7 ohm, because the replica in pw_bias copies it.
+
+The extracted base landing went from 6.33 to 4.83 fF, and the high-range section from 90.1 to 88.7 fF at tt. The cell bench keeps K above 2.7, mu above 1.11 and the lowest input real part above 10.4 ohm in both ranges at every corner.
+
+The stretch edge bw_hi_stretch now misses at slow_hot, 49.79 GHz against 50 (it was 50.24 GHz with the well left out). Off, the branch still hangs about 7 fF on the base through RL: 2.3 fF of RL and via metal on the node between RL and CL, in parallel with CL in series with the plate and drain. Copies of the slow_hot run placed the cost. With a 0.5 um switch (almost no off capacitance, low range spoiled) the edge was 50.47 GHz. With RL at 16.7 ohm and a 3.6 um switch it was 50.06 GHz, but flat_lo reached 1.0 dB at fast_cold. With CL ahead of RL it was 50.39 GHz, with flat_lo 1.26 dB at fast_cold. None was drawn, so the row stays at 49.79 GHz.
+
+The collector-shunt fault patch no longer applied to a clean copy of 4845b8e, because its context still held an older cell's text. It is made again against the new cell. With it, the cell bench gives mu 0.911 at tt and 0.910 at slow_cold, so mu_cell still fails.
