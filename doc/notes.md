@@ -174,3 +174,19 @@ The extracted base landing went from 6.33 to 4.83 fF, and the high-range section
 The stretch edge bw_hi_stretch now misses at slow_hot, 49.79 GHz against 50 (it was 50.24 GHz with the well left out). Off, the branch still hangs about 7 fF on the base through RL: 2.3 fF of RL and via metal on the node between RL and CL, in parallel with CL in series with the plate and drain. Copies of the slow_hot run placed the cost. With a 0.5 um switch (almost no off capacitance, low range spoiled) the edge was 50.47 GHz. With RL at 16.7 ohm and a 3.6 um switch it was 50.06 GHz, but flat_lo reached 1.0 dB at fast_cold. With CL ahead of RL it was 50.39 GHz, with flat_lo 1.26 dB at fast_cold. None was drawn, so the row stays at 49.79 GHz.
 
 The collector-shunt fault patch no longer applied to a clean copy of 4845b8e, because its context still held an older cell's text. It is made again against the new cell. With it, the cell bench gives mu 0.911 at tt and 0.910 at slow_cold, so mu_cell still fails.
+
+With the new branch the compression bench finds no operating point at slow_hot ("Transient op failed, timestep too small" in the high range), while tt, slow_cold and fast_cold run and every other bench runs at all four corners. The first Newton step sends HBT thermal nodes to NaN, and KLU's gmin and source stepping then fail. The same deck at 4845b8e also starts with that NaN and only just recovers through dynamic gmin stepping, so the solve was already on an edge there. Copies of the failing run placed it:
+
+| Copy of the slow_hot compression run | High range | Low range |
+|---|---|---|
+| as run | no operating point | solved |
+| default solver in place of KLU | solved | solved |
+| hint 0 V on RNGSN and its inverter output | no operating point | solved |
+| 10 Mohm from each switch drain to GND | no operating point | solved |
+| ideal pull-down on RNGSN: 600 kohm, 1 Mohm, 6 Mohm | solved, solved, solved | solved, no operating point, no operating point |
+| 600 kohm on the inverter output instead | no operating point | solved |
+| CL back at 4.5 um | no operating point | solved |
+| 80 mV hints on E1 to E6 | no operating point | no operating point |
+| hints on the twelve cell HBTs' thermal nodes (6 and 14 K) | solved directly, no NaN | solved directly, no NaN |
+
+The pull-downs help or not on no pattern, so none was drawn. Only the thermal-node hints remove the NaN, and those nodes sit inside the extracted pw_array, where no hint may go. The compression rows at slow_hot stay unmeasured on this branch until the DC solve of the whole circuit no longer depends on recovering from that first step.
