@@ -76,10 +76,12 @@ datasheet: plots
 
 # Crossings of the specification's ranges, once outside CI; the logs go into build/crossings
 CROSSINGS := signoff/crossings/pocketwave.toml
+CROSSING_CORNERS := fast_hot fast_hot_low slow_devices_fast_passives fast_devices_slow_passives sf_cold fs_cold
 CROSSING_RUNS := fast_hot:sparam fast_hot:headroom fast_hot:function \
-  fast_hot_low:sparam fast_hot_low:function \
+  fast_hot_low:sparam fast_hot_low:function fast_hot_low:dcblock \
   slow_devices_fast_passives:sparam fast_devices_slow_passives:sparam \
-  sf_cold:function fs_cold:function
+  sf_cold:function fs_cold:function \
+  $(foreach corner,$(CROSSING_CORNERS),$(corner):plain $(corner):schematic)
 
 crossings: netlist layout
 	@mkdir -p build/crossings
