@@ -22,8 +22,8 @@ xsup VCC ENH ISUP VCS C1 GND pw_csup
 .nodeset v(enl)=1.2 v(kill)=0 v(lgb)=0.016 v(ng)=0.818
 .nodeset v(xshift.n1)=0 v(xshift.down)=0.014 v(xshift.yb)=0 v(xshift.ab)=0
 .nodeset v(xbufen.ab)=0
-.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=3.05
-.nodeset v(c1)=1.97 v(c2)=1.97 v(c3)=1.97 v(c4)=1.97 v(c5)=1.97 v(c6)=1.97
+.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.95
+.nodeset v(c1)=1.95 v(c2)=1.95 v(c3)=1.95 v(c4)=1.95 v(c5)=1.95 v(c6)=1.95
 .nodeset v(b1)=0.898 v(b2)=0.898 v(b3)=0.898 v(b4)=0.898 v(b5)=0.898 v(b6)=0.898 v(rfin)=0.898
 .nodeset v(m1)=1.03 v(m2)=1.03 v(m3)=1.03 v(m4)=1.03 v(m5)=1.03 v(m6)=1.03
 

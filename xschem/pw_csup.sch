@@ -152,5 +152,5 @@ C {devices/lab_pin.sym} 2280 -580 0 0 {name=lMCBg sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2320 -550 0 1 {name=lMCBs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2320 -580 0 1 {name=lMCBb sig_type=std_logic lab=GND}
 T {VCS crowbar while ENH is low. A fast VCC ramp drags GATE through the Miller cap and turns the pass device on, so the crowbar takes that current and holds the line near ground. It is 2u wide, because a 20u crowbar made the DC solve fail at some corners} 2080 -500 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 200 400 0 0 {name=hints only_toplevel=false value=".nodeset v(vcs)=3.05 v(c1)=1.97 v(gate)=2.37 v(enb)=0 v(ref)=1.39 v(sense)=1.31 v(tail)=0.48
+C {devices/code_shown.sym} 200 400 0 0 {name=hints only_toplevel=false value=".nodeset v(vcs)=2.95 v(c1)=1.97 v(gate)=2.37 v(enb)=0 v(ref)=1.39 v(sense)=1.31 v(tail)=0.48
 .nodeset v(n1)=2.18 v(n2)=1.88 v(n3)=1.18 v(rd)=1.67"}
