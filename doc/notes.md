@@ -145,3 +145,58 @@ The logic fault swaps the gates of the level shifter's input pair, so the amplif
 
 The bias bench measures the replica loop with the 100 pF DC block of every bench. A larger coupling capacitor hangs on VBB through the source and the base-line termination. In copies of the function run at tt with 220 pF, 470 pF and 1 nF the VCC current settles 695 ns, 1074 ns and not within 1.5 us after a rising RANGE edge (380 ns with 100 pF), and with 1 nF it rings with a period of about 1.4 us between 12.5 and 34.6 mA. The datasheet gives 100 pF as the characterized value. A loop compensated for a larger capacitor is not built.
 
+
+## The output capacitor, the termination's return and the low band
+
+RFOUT used to be coupled through 6.3 pF (65 um MIM) after the last half section, with its lower plate on RFOUT, and the collector termination returned to VCS with a 12.7 pF bypass. In a 1 uF copy of the sparam run at tt with VBB held by a 1 F capacitor (so only the output side shows), the gain fell 3 dB at 132 MHz, because the output capacitor opens while the termination still sees an AC ground. The lower plate is about 7.1 aF/um2 plus 27.5 aF/um of edge by the kit's extraction rules, which is 37 fF for the old capacitor. Added to RFOUT in a scratch copy at tt, it moved S22 from -11.05 to -10.86 dB and bw_hi from 59.7 to 57.2 GHz.
+
+The collector line now ends as follows.
+
+| Element | Value | Reason |
+|---|---|---|
+| XCO | 2 x 72 um MIM, 15.6 pF, lower plate on T6 | a MIM device holds at most 5625 um2; the two plates give 89 fF to the substrate, the shunt of the last section |
+| XCP6 | removed | the plate of XCO takes its place |
+| XL7 | 115 pH, from the top plate of XCO to RFOUT | RFOUT carries only the top plate and its routing |
+| XCBY | 3 x 62.5 um MIM, 17.6 pF, on RET | 1.13 x XCO, so the termination (44.4 ohm) and the 50 ohm load keep equal time constants |
+| XRF | rppd 18 um x 0.7 um, about 14 ohm, from RET to VCS | keeps RET off AC ground where the pass device is fully on |
+
+The lower plate of XCO is not in the committed netlist. The line is only right with it, so the lead should add it as an explicit estimate, 89 fF from T6 to ground in pw_coll_line. Without it the T6 node is 89 fF light and the committed sparam runs give S22 of -9.31, -8.85, -8.92 and -9.58 dB at tt, slow_cold, slow_hot and fast_cold. With it (scratch copies, 1 uF blocks) S22 from 2 to 35 GHz is -11.78, -12.62, -12.49 and -11.13 dB in both ranges, and bw_hi is 56.4, 51.6, 49.9 and 65.2 GHz.
+
+### Why the return node is not high impedance
+
+The equal time constants keep the load's share of the cells' current flat only while RET is held by XCBY alone. The pass device does not allow that. In regulation its 7.3 pF Miller capacitor makes the gate follow VCS by roughly XCM/(XCM + gate capacitance), so the 5 mm device looks like a resistance of about 20 ohm in the band. At VCC 3.0 V it is fully on, a few ohms to VCC. The diagnosis copies below are all at tt, high range, VBB held ideal, with the 15.6 pF output capacitor and its plate.
+
+| Copy | Lower edge | Peak above 2 GHz gain |
+|---|---|---|
+| pass device behind a 1 H inductor (RET held by XCBY only) | below 10 MHz | 0.86 dB |
+| pass gate held by 1 F to VCC, Miller capacitor removed | below 10 MHz | 1.18 dB |
+| VCS held by 1 F to ground | 76 MHz | 0.84 dB |
+| committed supply, no feed resistor | 35.0 MHz | 1.61 dB |
+| 10.8 pF output capacitor, pass device behind 1 H | below 10 MHz | 0.45 dB (1.1 to 1.3 dB low from 20 to 50 MHz) |
+| 7.5 pF output capacitor, pass device behind 1 H | 12 MHz | 0.04 dB (2.5 dB low at 50 MHz) |
+
+So even an ideal feed leaves a hump of about 0.85 dB near 300 to 500 MHz with a 15.6 pF capacitor. It does not come from the collector line. A smaller output capacitor trades it for a sag below 100 MHz.
+
+### Attempts on the low band
+
+Edges and peaks of the high range, from scratch copies of the sparam run (1 uF blocks at both ports, `sp dec 20 10e6 2e9`), with the plate of XCO counted. The first figure pair is with VBB held ideal, the second with the committed VBB.
+
+| Attempt | Change | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 0 | as before | 132 MHz, 0.16 dB / 50.1 MHz, 1.42 dB | 168, 0.02 / 87.6, 0.35 | 166, 0.04 / 86.2, 0.40 | 148, 0.19 / 51.1, 1.66 |
+| 1 | 15.6 pF after the half section, plate on its far node, T6 pad kept, 17.3 pF return | 35.0, 1.59 (S22 -6.8 dB, bw_hi 49.6 GHz) | not run | not run | not run |
+| 2 | capacitor ahead of the half section, plate on T6 in place of the pad | 35.0, 1.61 / 21.1, 4.92 | 64.6, 0.92 / 33.0, 3.25 | 63.6, 0.97 / 32.2, 3.33 | 37.8, 1.64 / 23.9, 5.24 |
+| 3 | supply compensation, with attempt 2 | see below | not run | not run | not run |
+| 4 | attempt 2 with the 14 ohm feed (committed) | 31.7, 1.84 / 18.2, 5.39 | 47.3, 1.66 / 24.8, 4.43 | 47.5, 1.66 / 24.6, 4.44 | 30.4, 1.90 / 20.9, 5.91 |
+
+In attempt 3 each change was tried at tt only. A 34 pF gate capacitor to VCC in place of the Miller capacitor, or a cascode between the pass device and RET, left the supply loop ringing (12 to 30 dB of gain near 32 to 50 MHz). A 3.7 pF Miller capacitor with a 34 pF gate capacitor gave an edge of 26 MHz and a peak of 1.56 dB, but 9.9 dB near 32 MHz and a supply-loop margin of 33.5 deg. A 20k or 60k rhigh in series with the Miller capacitor rang the same way. None was kept. A gate-compensated loop needs about 40 dB less loop gain than the present error amplifier gives, and then its gate slews too slowly for the 1000 ns start-up.
+
+The low range follows the high range within 2.5 MHz and 0.15 dB. In attempt 4 the feed sets the edge where the pass device is fully on: at VCC 3.0 V the edge is 54.1 MHz at tt (52.3 MHz low range) and 36.3 MHz at fast_cold. At VCC 3.6 V it is 28.2 MHz at slow_cold and 28.8 MHz at slow_hot. A 22 ohm feed gave 42.3 MHz at slow_hot but left C1 at 1.71 V, so 14 ohm was kept. It costs about 0.25 V of line level at VCC 3.0 V (C1 1.81 V at slow_cold and 1.84 V at slow_hot, against 2.09 V before), and the regulating corners are not affected.
+
+The largest S11 and S22 from 100 MHz to 2 GHz in attempt 4 are -3.44, -3.85, -4.13 and -3.01 dB (S11) and -2.80, -3.24, -3.22 and -2.52 dB (S22) at tt, slow_cold, slow_hot and fast_cold with the committed VBB. With VBB held, S11 is -39.1, -27.9, -31.7 and -28.3 dB. S22 there is the series output capacitor and the termination's return in series with 44 ohm, so a low S22 below 100 MHz and a floating return exclude each other.
+
+The low-band aim is not met: the peak is 1.66 to 1.90 dB with VBB held, against 0.5 dB, and the edge at VCC 3.0 V and tt is 54 MHz. What it needs is a feed that is a current source in the band at every VCC, which means a supply loop below about 3 MHz with its gate held to VCC in the band and a start-up path of its own, and a set point that keeps the feed out of triode at VCC 3.0 V.
+
+## A VCS hint above VCC stopped the compression bench
+
+With RET fed through 14 ohm, VCS settles at 3.05 V at tt, and the first hint was set to that. At slow_hot VCC is 3.0 V, and the compression bench's low-range operating point then failed after gmin and source stepping. The VCS hint is now 2.95 V, below VCC at every corner, and the collector line hints are 1.95 V, the solved tt value. With the line hints at 1.97 V the same run still failed, so the solve is close to its edge there.
