@@ -172,7 +172,7 @@ The equal time constants keep the load's share of the cells' current flat only w
 | pass gate held by 1 F to VCC, Miller capacitor removed | below 10 MHz | 1.18 dB |
 | VCS held by 1 F to ground | 76 MHz | 0.84 dB |
 | committed supply, no feed resistor | 35.0 MHz | 1.61 dB |
-| 10.8 pF output capacitor, pass device behind 1 H | below 10 MHz | 0.45 dB (1.1 to 1.3 dB low from 20 to 50 MHz) |
+| 10.8 pF output capacitor, pass device behind 1 H | below 10 MHz | 0.45 dB (1.1 to 1.4 dB low from 20 to 50 MHz) |
 | 7.5 pF output capacitor, pass device behind 1 H | 12 MHz | 0.04 dB (2.5 dB low at 50 MHz) |
 
 So even an ideal feed leaves a hump of about 0.85 dB near 300 to 500 MHz with a 15.6 pF capacitor. It does not come from the collector line. A smaller output capacitor trades it for a sag below 100 MHz.
@@ -189,13 +189,13 @@ Edges and peaks of the high range, from scratch copies of the sparam run (1 uF b
 | 3 | supply compensation, with attempt 2 | see below | not run | not run | not run |
 | 4 | attempt 2 with the 14 ohm feed (committed) | 31.7, 1.84 / 18.2, 5.39 | 47.3, 1.66 / 24.8, 4.43 | 47.5, 1.66 / 24.6, 4.44 | 30.4, 1.90 / 20.9, 5.91 |
 
-In attempt 3 each change was tried at tt only. A 34 pF gate capacitor to VCC in place of the Miller capacitor, or a cascode between the pass device and RET, left the supply loop ringing (12 to 30 dB of gain near 32 to 50 MHz). A 3.7 pF Miller capacitor with a 34 pF gate capacitor gave an edge of 26 MHz and a peak of 1.56 dB, but 9.9 dB near 32 MHz and a supply-loop margin of 33.5 deg. A 20k or 60k rhigh in series with the Miller capacitor rang the same way. None was kept. A gate-compensated loop needs about 40 dB less loop gain than the present error amplifier gives, and then its gate slews too slowly for the 1000 ns start-up.
+In attempt 3 each change was tried at tt only. Moving the 7.3 pF Miller capacitor from VCS to VCC, or putting a cascode between the pass device and RET, left the supply loop ringing (S21 of 21 and 30 dB near 50 and 32 MHz). With 34 or 68 pF from the gate to VCC in place of the Miller capacitor, the supply loop's margin in a copy of the bias run was -11 and -17 deg. Keeping the 7.3 pF Miller capacitor and adding 17 pF to VCC gave an edge of 26.4 MHz and a peak of 1.56 dB, but 9.9 dB near 32 MHz; a 3.7 pF Miller capacitor with 34 pF to VCC gave 19.4 MHz, 15 dB near 32 MHz and a margin of 33.5 deg. A 20k or 60k rhigh in series with the Miller capacitor rang near 50 MHz (22.5 dB). None was kept. A gate-compensated loop needs about 40 dB less loop gain than the present error amplifier gives, and then its gate slews too slowly for the 1000 ns start-up.
 
 The low range follows the high range within 2.5 MHz and 0.15 dB. In attempt 4 the feed sets the edge where the pass device is fully on: at VCC 3.0 V the edge is 54.1 MHz at tt (52.3 MHz low range) and 36.3 MHz at fast_cold. At VCC 3.6 V it is 28.2 MHz at slow_cold and 28.8 MHz at slow_hot. A 22 ohm feed gave 42.3 MHz at slow_hot but left C1 at 1.71 V, so 14 ohm was kept. It costs about 0.25 V of line level at VCC 3.0 V (C1 1.81 V at slow_cold and 1.84 V at slow_hot, against 2.09 V before), and the regulating corners are not affected.
 
 The largest S11 and S22 from 100 MHz to 2 GHz in attempt 4 are -3.44, -3.85, -4.13 and -3.01 dB (S11) and -2.80, -3.24, -3.22 and -2.52 dB (S22) at tt, slow_cold, slow_hot and fast_cold with the committed VBB. With VBB held, S11 is -39.1, -27.9, -31.7 and -28.3 dB. S22 there is the series output capacitor and the termination's return in series with 44 ohm, so a low S22 below 100 MHz and a floating return exclude each other.
 
-The low-band aim is not met: the peak is 1.66 to 1.90 dB with VBB held, against 0.5 dB, and the edge at VCC 3.0 V and tt is 54 MHz. What it needs is a feed that is a current source in the band at every VCC, which means a supply loop below about 3 MHz with its gate held to VCC in the band and a start-up path of its own, and a set point that keeps the feed out of triode at VCC 3.0 V.
+The low-band aim is not met: the peak is 1.66 to 1.98 dB over both ranges with VBB held, against 0.5 dB, and the edge at VCC 3.0 V and tt is 54 MHz. What it needs is a feed that is a current source in the band at every VCC, which means a supply loop below about 3 MHz with its gate held to VCC in the band and a start-up path of its own, and a set point that keeps the feed out of triode at VCC 3.0 V.
 
 ## A VCS hint above VCC stopped the compression bench
 
