@@ -154,7 +154,7 @@ The collector line now ends as follows.
 
 | Element | Value | Reason |
 |---|---|---|
-| XCO | 2 x 72 um MIM, 15.6 pF, lower plate on T6 | a MIM device holds at most 5625 um2; the two plates give 89 fF to the substrate, the shunt of the last section |
+| XCO | 2 x 72 um MIM, 15.6 pF, lower plate on T6 | a MIM device holds at most 5625 um2, and the two plates give 89 fF to the substrate as the shunt of the last section |
 | XCP6 | removed | the plate of XCO takes its place |
 | XL7 | 115 pH, from the top plate of XCO to RFOUT | RFOUT carries only the top plate and its routing |
 | XCBY | 3 x 62.5 um MIM, 17.6 pF, on RET | 1.13 x XCO, so the termination (44.4 ohm) and the 50 ohm load keep equal time constants |
@@ -189,7 +189,7 @@ Edges and peaks of the high range, from scratch copies of the sparam run (1 uF b
 | 3 | supply compensation, with attempt 2 | see below | not run | not run | not run |
 | 4 | attempt 2 with the 14 ohm feed (committed) | 31.7, 1.84 / 18.2, 5.39 | 47.3, 1.66 / 24.8, 4.43 | 47.5, 1.66 / 24.6, 4.44 | 30.4, 1.90 / 20.9, 5.91 |
 
-In attempt 3 each change was tried at tt only. Moving the 7.3 pF Miller capacitor from VCS to VCC, or putting a cascode between the pass device and RET, left the supply loop ringing (S21 of 21 and 30 dB near 50 and 32 MHz). With 34 or 68 pF from the gate to VCC in place of the Miller capacitor (and a 10.8 pF output capacitor), the supply loop's margin in a copy of the bias run was -11 and -17 deg. Keeping the 7.3 pF Miller capacitor and adding 17 pF to VCC gave an edge of 26.4 MHz and a peak of 1.56 dB, but 9.9 dB near 32 MHz; a 3.7 pF Miller capacitor with 34 pF to VCC gave 19.4 MHz, 15 dB near 32 MHz and a margin of 33.5 deg. A 20k or 60k rhigh in series with the Miller capacitor rang near 50 MHz (22.5 dB). None was kept. A gate-compensated loop needs about 40 dB less loop gain than the present error amplifier gives, and then its gate slews too slowly for the 1000 ns start-up.
+In attempt 3 each change was tried at tt only. Moving the 7.3 pF Miller capacitor from VCS to VCC, or putting a cascode between the pass device and RET, left the supply loop ringing (S21 of 21 and 30 dB near 50 and 32 MHz). With 34 or 68 pF from the gate to VCC in place of the Miller capacitor (and a 10.8 pF output capacitor), the supply loop's margin in a copy of the bias run was -11 and -17 deg. Keeping the 7.3 pF Miller capacitor and adding 17 pF to VCC gave an edge of 26.4 MHz and a peak of 1.56 dB, but 9.9 dB near 32 MHz. A 3.7 pF Miller capacitor with 34 pF to VCC gave 19.4 MHz, 15 dB near 32 MHz and a margin of 33.5 deg. A 20k or 60k rhigh in series with the Miller capacitor rang near 50 MHz (22.5 dB). None was kept. A gate-compensated loop needs about 40 dB less loop gain than the present error amplifier gives, and then its gate slews too slowly for the 1000 ns start-up.
 
 The low range follows the high range within 2.5 MHz and 0.15 dB. In attempt 4 the feed sets the edge where the pass device is fully on: at VCC 3.0 V the edge is 54.1 MHz at tt (52.3 MHz low range) and 36.3 MHz at fast_cold. At VCC 3.6 V it is 28.2 MHz at slow_cold and 28.8 MHz at slow_hot. A 22 ohm feed gave 42.3 MHz at slow_hot but left C1 at 1.71 V, so 14 ohm was kept. It costs about 0.25 V of line level at VCC 3.0 V (C1 1.81 V at slow_cold and 1.84 V at slow_hot, against 2.09 V before), and the regulating corners are not affected.
 
