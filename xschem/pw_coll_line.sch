@@ -55,6 +55,10 @@ C {devices/lab_pin.sym} 200 -150 0 0 {name=l32 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=CO model=cap_cmim w=72e-6 l=72e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l33 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1400 -350 0 0 {name=l34 sig_type=std_logic lab=T6}
+C {devices/capa.sym} 1560 -380 0 0 {name=CPLATE m=1 value=89f}
+C {devices/lab_pin.sym} 1560 -410 0 0 {name=l35 sig_type=std_logic lab=T6}
+C {devices/lab_pin.sym} 1560 -350 0 0 {name=l36 sig_type=std_logic lab=GND}
+T {lower-plate estimate of CO, which cap_cmim does not model, until CO is drawn and extracted} 1440 -360 0 0 0.2 0.2 {}
 T {44 ohm of short rppd, carrying the 18 mA of the cells at 1 mA/um} 80 -370 0 0 0.2 0.2 {}
 T {Below the base termination, so the 2 GHz lift at slow_hot stays small} 80 -350 0 0 0.2 0.2 {}
 T {pads match the base section L*C with the cell output and feed} 200 -300 0 0 0.2 0.2 {}
