@@ -205,7 +205,7 @@ The collector line now ends as follows.
 | XCBY | 3 x 62.5 um MIM, 17.6 pF, on RET | 1.13 x XCO, so the termination (44.4 ohm) and the 50 ohm load keep equal time constants |
 | XRF | rppd 18 um x 0.7 um, about 14 ohm, from RET to VCS | keeps RET off AC ground where the pass device is fully on |
 
-The lower plate of XCO is not in the committed netlist. The line is only right with it, so the lead should add it as an explicit estimate, 89 fF from T6 to ground in pw_coll_line. Without it the T6 node is 89 fF light and the committed sparam runs give S22 of -9.31, -8.85, -8.92 and -9.58 dB at tt, slow_cold, slow_hot and fast_cold. With it (scratch copies, 1 uF blocks) S22 from 2 to 35 GHz is -11.78, -12.62, -12.49 and -11.13 dB in both ranges, and bw_hi is 56.4, 51.6, 49.9 and 65.2 GHz.
+The kit's cap_cmim model has no lower-plate capacitance, so pw_coll_line carries the plate as an estimate (CPLATE, 89 fF from T6 to ground) until the capacitor is drawn and extracted. Without it the T6 node is 89 fF light and the committed sparam runs give S22 of -9.31, -8.85, -8.92 and -9.58 dB at tt, slow_cold, slow_hot and fast_cold. With it (scratch copies, 1 uF blocks) S22 from 2 to 35 GHz is -11.78, -12.62, -12.49 and -11.13 dB in both ranges, and bw_hi is 56.4, 51.6, 49.9 and 65.2 GHz.
 
 ### Why the return node is not high impedance
 
@@ -220,7 +220,9 @@ The equal time constants keep the load's share of the cells' current flat only w
 | 10.8 pF output capacitor, pass device behind 1 H | below 10 MHz | 0.45 dB (1.1 to 1.4 dB low from 20 to 50 MHz) |
 | 7.5 pF output capacitor, pass device behind 1 H | 12 MHz | 0.04 dB (2.5 dB low at 50 MHz) |
 
-So even an ideal feed leaves a hump of about 0.85 dB near 300 to 500 MHz with a 15.6 pF capacitor. It does not come from the collector line. A smaller output capacitor trades it for a sag below 100 MHz.
+So even an ideal feed leaves a hump of about 0.85 dB near 300 to 500 MHz with a 15.6 pF capacitor. A smaller output capacitor trades it for a sag below 100 MHz.
+
+The hump comes from the cells' collector shunts. Each is 455 ohm in series with about 0.5 pF, a third RC branch on the line with a time constant of 0.23 ns against the 0.78 ns of the load and the termination. Below a few hundred MHz the shunts open first, so the load's share of the cells' current grows. In a copy of that run (tt, VBB held by 1 F, the pass device behind 1 H) with the 0.5 pF shunt capacitors replaced by 1 uF, the hump was gone (peak 0.00 dB) but the shunts then took the low band's current and the edge rose to 51.7 MHz. With each shunt capacitor a 33 um cmim (1.63 pF, 0.74 ns) the high range was flat within 0.02 dB from 2 GHz down to 50 MHz and 0.46 dB low at 20 MHz, the low range within 0.1 dB, with S21 at 10 GHz 12.09 dB, bw_hi 56.8 GHz and mu 1.20. The shunt must therefore share the output's time constant.
 
 ### Attempts on the low band
 
