@@ -24,7 +24,8 @@ set rd_m 5
 set cb_side 45
 set rs_w 1
 set rs_l 1.5
-set cs_side 18
+set cs_w 63.25
+set cs_l 18
 
 # A 5 um wide TopMetal2 strip has about 230 pH over 250 um (straight-bar formula, return path far away),
 # so a drawn base or collector line section would span 250 um. The inductors are lumped models outside
@@ -118,7 +119,7 @@ proc bar_cuts {x1 x2 y m side} {
 proc draw_cell {k} {
     global ox pitch input_nx cascode_nx r1_w r1_l r1_m r2_w r2_l switch_w switch_l switch_ng
     global damp_w damp_l rl_w rl_l cl_side
-    global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_side res_row gnd_strap rng_strap vcas_strap rngn_strap
+    global rg_w rg_l rd_w rd_l rd_m cb_side rs_w rs_l cs_w cs_l res_row gnd_strap rng_strap vcas_strap rngn_strap
     set ox [expr {($k - 1) * $pitch}]
 
     # cascode-base bypass and its damping resistor
@@ -227,13 +228,13 @@ proc draw_cell {k} {
     set rs_top [expr {55.0 + $rs_l + 0.485}]
     rect m2 [expr {$rs_x + 0.07}] $rs_top [expr {$rs_end - 0.07}] 63.0
     stack [expr {$rs_x + 0.5}] 63.8
-    place sg13g2::cap_cmim xcs$k 106 60 w $cs_side l $cs_side
+    place sg13g2::cap_cmim xcs$k 106 60 w $cs_w l $cs_l wmax 75 lmax 75
     rect m6 [expr {$rs_x - 1.0}] 62.3 107.0 65.3
 
     # CS returns to GND right of the range switch. Metal5 over the switch and the TAP wiring put 1.9 fF
     # more on TAP, which bypasses R2 in the low range.
-    set return_x [expr {max(106 + $cs_side + 1.2, 112.36 + 0.51 * $switch_ng + 0.3) + 1.0}]
-    rect m5 [expr {106 + $cs_side}] 60.5 [expr {$return_x + 4}] 64.5
+    set return_x [expr {max(106 + $cs_w + 1.2, 112.36 + 0.51 * $switch_ng + 0.3) + 1.0}]
+    rect m5 [expr {106 + $cs_w}] 60.5 [expr {$return_x + 4}] 64.5
     rect m5 $return_x 1 [expr {$return_x + 4}] 64.5
     cut via4 [expr {$return_x + 0.5}] 1.5 [expr {$return_x + 3.5}] 6.5
 
@@ -309,7 +310,7 @@ for {set k 1} {$k <= $cells} {incr k} {
 
 # straps along the array
 set ox 0
-set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_side + 7.2, 112.36 + 0.51 * $switch_ng + 7.3)}]
+set cell_width [expr {max(140, 102 + $r1_w + 2.5 + $r2_w + 2, 106 + $cs_w + 7.2, 112.36 + 0.51 * $switch_ng + 7.3)}]
 set right [expr {($cells - 1) * $pitch + $cell_width}]
 rect m1 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]
 rect m4 -2 [lindex $gnd_strap 0] $right [lindex $gnd_strap 1]

@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1000 -320 0 0 {name=l24 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=RS w=1e-6 l=1.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l26 sig_type=std_logic lab=SHUNT}
-C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=CS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=CS model=cap_cmim w=63.25e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -380 0 0 {name=l27 sig_type=std_logic lab=SHUNT}
 C {devices/lab_pin.sym} 1200 -320 0 0 {name=l28 sig_type=std_logic lab=GND}
 T {Nx=3 cascode} 460 -540 0 0 0.2 0.2 {}
@@ -78,5 +78,6 @@ T {series with CL. The branch's loss near 35 GHz also offsets the switch's finge
 T {4u: 150 to 200 ohm on at 1.15 V over the corners} 260 160 0 0 0.2 0.2 {}
 T {2 ohm damps the cascode bypass} 1040 -520 0 0 0.2 0.2 {}
 T {3 pF cascode base bypass} 1040 -370 0 0 0.2 0.2 {}
-T {460 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}
-T {0.5 pF DC block} 1240 -370 0 0 0.2 0.2 {}
+T {455 ohm output loss for K and mu in the high range} 1240 -520 0 0 0.2 0.2 {}
+T {1.71 pF: 455 ohm x CS = 780 ps, the output's and the termination's RC,} 1240 -370 0 0 0.2 0.2 {}
+T {so no shunt opens first in the low band; lower plate on GND} 1240 -350 0 0 0.2 0.2 {}
