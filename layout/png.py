@@ -14,7 +14,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--top", default="pw_array")
-    parser.add_argument("--window", default="-2,-2,142,82", help="x1,y1,x2,y2 in um")
+    parser.add_argument("--window", default="-2,-2,182,82", help="x1,y1,x2,y2 in um")
     parser.add_argument("--width", type=int, default=1000)
     parser.add_argument("--colours", type=int, default=64)
     args = parser.parse_args(argv)
