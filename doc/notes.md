@@ -245,3 +245,32 @@ The low-band aim is not met: the peak is 1.66 to 1.98 dB over both ranges with V
 ## A VCS hint above VCC stopped the compression bench
 
 With RET fed through 14 ohm, VCS settles at 3.05 V at tt, and the first hint was set to that. At slow_hot VCC is 3.0 V, and the compression bench's low-range operating point then failed after gmin and source stepping. The VCS hint is now 2.95 V, below VCC at every corner, and the collector line hints are 1.95 V, the solved tt value. With the line hints at 1.97 V the same run still failed, so the solve is close to its edge there.
+
+## The collector shunts opened first in the low band
+
+Each cell's collector shunt (RS 455 ohm, CS 0.5 pF to GND) had a time constant of 0.23 ns, while the load behind the 15.6 pF output capacitor and the termination behind its 17.6 pF return both sit near 780 ps. Below a few hundred MHz the six shunts opened before the other two branches, so the load took a larger share of the cells' current and the gain rose by 1.2 to 1.4 dB near 100 MHz. CS is now 63.25 um by 18 um (1.71 pF), so RS times CS is 780 ps, the same as the other two branches. It stays one device (1139 um2, under the 5625 um2 of MIM.g) with its lower plate on GND. It is drawn wide rather than square, on the old capacitor's 18 um rows right of the collector feed, so the cell keeps its height and only the last cell grows by 36 um (array area 113133 um2). RS is unchanged, because it is the loss that holds the cell's mu above 1 in the high range.
+
+The low band was measured in copies of the extracted sparam runs with 1 uF blocks at both ports (`sp dec 40 1e6 2.2e9`), VBB held by 1 F and the collector supply's pass device fed through an ideal 1 H, so only the collector line and the cells show.
+
+| Copy | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| CS 18 um, high range | 4.6 MHz, 1.22 dB | not run | not run | not run |
+| CS 18 um, low range | 1.8 MHz, 1.36 dB | not run | not run | not run |
+| CS 63.25 x 18 um, high range | 5.7 MHz, 0.00 dB | 4.2 MHz, 0.00 dB | 5.1 MHz, 0.00 dB | 8.2 MHz, 0.03 dB |
+| CS 63.25 x 18 um, low range | 2.8 MHz, 0.00 dB | 2.4 MHz, 0.08 dB | 2.6 MHz, 0.08 dB | 3.0 MHz, 0.15 dB |
+
+Each entry is the lower 3-dB edge and the largest gain above the 2 GHz value. With the committed supply feed and VBB the sparam bench still reads a hump of 3.0 to 4.7 dB (high range) near 95 MHz, which the feed and the VBB loop set.
+
+| sparam bench, extracted array | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| s21_hi, s21_lo (dB) | 12.05, 4.51 | 10.42, 3.40 | 11.49, 3.75 | 13.55, 5.56 |
+| bw_hi, bw_lo (GHz) | 56.4, 67.0 | 49.8, 62.5 | 51.5, 63.6 | 65.1, 71.3 |
+| S11 hi, lo (dB) | -20.96, -20.49 | -17.83, -17.06 | -17.69, -16.88 | -20.38, -21.81 |
+| S22 hi, lo (dB) | -11.78, -11.78 | -12.64, -12.64 | -12.80, -12.80 | -10.98, -10.98 |
+| K, mu | 30.2, 1.201 | 29.6, 1.198 | 28.8, 1.198 | 30.5, 1.206 |
+| lowedge_hi, peak_hi | 17.7 MHz, 4.03 dB | 25.2 MHz, 3.03 dB | 25.5 MHz, 3.01 dB | 20.3 MHz, 4.69 dB |
+| lowedge_lo, peak_lo | 17.0 MHz, 4.31 dB | 23.8 MHz, 3.33 dB | 24.1 MHz, 3.30 dB | 19.7 MHz, 4.95 dB |
+
+At tt the committed bench gave peaks of 5.39 and 5.66 dB with the old CS, so the shunts account for about 1.35 dB of the hump in both ranges. The largest S22 from 100 MHz to 2 GHz went from -2.80 to -2.20 dB at tt. It sits at 100 MHz, where the shunts now load the line through 455 ohm, and the series output capacitor and the termination's return already set that row (see above).
+
+The cell bench keeps K at least 2.78, mu at least 1.112 and the lowest input real part at least 10.5 ohm in both ranges at tt, slow_hot, slow_cold and fast_cold, since CS is a short above 1 GHz in either size. The supply loop's margin at tt fell from 60.5 to 58.1 deg with the extra 7.2 pF of shunt on the line, and the start-up at tt moved from 864.6 to 867.6 ns. The compression bench at tt gives OP1dB 4.82 dBm in the high range and IP1dB 0.33 dBm in the low range, and the largest Vce in the headroom bench is 1.463 V at slow_hot (1.460 V with the old CS).
