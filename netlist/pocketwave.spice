@@ -9,10 +9,12 @@ xshift ENL ENH VDDL VCC GND pw_lshift
 
 * bias and collector supply
 * The line's DC level is sensed at C1, through the blocks' own series rhigh.
-* The replica's base is fed from VBB at the termination, a Kelvin tap of its own.
+* The replica drives its own base, BREF, and the VBB driver holds the mean of the six base taps
+* at that level, so a DC block that still holds RFIN cannot pull the taps off it.
 xenable ENH C1 KILL RUN LGB VCC GND pw_enable
 xiref IREF KILL RUN NG PG ISUP VCC GND pw_iref
-xreplica PG NG KILL LGB RNGS VBB VCAS VBB REPM REPE VCC GND pw_replica
+xreplica PG NG KILL LGB RNGS BREF VCAS BREF REPM REPE VCC GND pw_replica
+xdrive PG KILL BREF B1 B2 B3 B4 B5 B6 VBB VCC GND pw_vbbdrv
 xvcas PG KILL C1 REPE REPM VCAS VCC GND pw_vcas
 xrngs RNG RUN RNGS VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
@@ -22,7 +24,7 @@ xsup VCC ENH ISUP VCS C1 GND pw_csup
 .nodeset v(enl)=1.2 v(kill)=0 v(lgb)=0.016 v(ng)=0.818
 .nodeset v(xshift.n1)=0 v(xshift.down)=0.014 v(xshift.yb)=0 v(xshift.ab)=0
 .nodeset v(xbufen.ab)=0
-.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.81
+.nodeset v(isup)=1.06 v(vbb)=0.899 v(bref)=0.898 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.81
 .nodeset v(c1)=1.97 v(c2)=1.97 v(c3)=1.97 v(c4)=1.97 v(c5)=1.97 v(c6)=1.97
 .nodeset v(b1)=0.898 v(b2)=0.898 v(b3)=0.898 v(b4)=0.898 v(b5)=0.898 v(b6)=0.898 v(rfin)=0.898
 .nodeset v(m1)=1.03 v(m2)=1.03 v(m3)=1.03 v(m4)=1.03 v(m5)=1.03 v(m6)=1.03
@@ -31,7 +33,7 @@ xsup VCC ENH ISUP VCS C1 GND pw_csup
 * VCC 3.6 V overdrives the PMOS mirrors on the first Newton step, and the HBTs' thermal nodes go to NaN.
 * Instantiate with vcc_op at the deck's VCC.
 .nodeset v(enh)={vcc_op} v(run)={vcc_op-0.03} v(pg)={vcc_op-1.08} v(xshift.n2)={vcc_op}
-.nodeset v(xiref.pgs)={vcc_op-1.08} v(xreplica.pgf)={vcc_op-1.08} v(xreplica.fd)={vcc_op-0.02}
+.nodeset v(xiref.pgs)={vcc_op-1.08} v(xreplica.pgf)={vcc_op-1.08} v(xreplica.fd)={vcc_op-0.02} v(xdrive.fd)={vcc_op-0.08}
 .nodeset v(xenable.enhd)={vcc_op} v(xenable.nx)={vcc_op-0.02} v(xrngs.nb)={vcc_op-1.52}
 .nodeset v(xsup.gate)={vcc_op-0.93} v(xsup.n1)={vcc_op-1.12} v(xsup.n2)={vcc_op-1.42} v(xsup.rd)={vcc_op-1.63}
 
@@ -45,6 +47,7 @@ xcoll RFOUT C1 C2 C3 C4 C5 C6 VCS GND pw_coll_line
 cwvcas VCAS GND 20f
 cwrngs RNGS GND 30f
 cwvbb VBB GND 20f
+cwbref BREF GND 10f
 cwvcs VCS GND 30f
 cwenh ENH GND 10f
 cwin RFIN GND 15f
