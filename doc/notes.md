@@ -145,3 +145,31 @@ The logic fault swaps the gates of the level shifter's input pair, so the amplif
 
 The bias bench measures the replica loop with the 100 pF DC block of every bench. A larger coupling capacitor hangs on VBB through the source and the base-line termination. In copies of the function run at tt with 220 pF, 470 pF and 1 nF the VCC current settles 695 ns, 1074 ns and not within 1.5 us after a rising RANGE edge (380 ns with 100 pF), and with 1 nF it rings with a period of about 1.4 us between 12.5 and 34.6 mA. The datasheet gives 100 pF as the characterized value. A loop compensated for a larger capacitor is not built.
 
+
+## The VBB driver and the replica's own base
+
+The replica now drives its own base (BREF) through its follower, and a separate driver (pw_vbbdrv) holds the mean of the six base taps at BREF. The taps are read through six 60k rhigh strips into one PMOS pair gate (10k with the gate capacitance, a pole near 16 MHz); BREF reaches the other gate through 10k, so both inputs see the same source resistance. The driver is the replica amplifier's pair and mirror (80u/4u, 40u/4u, 50 uA tail) with a Miller second stage, and its output is class A: an NMOS follower from VCC with a 4.5 mA drain limit and a constant 2.4 mA sink, so VBB sinks and sources at least 2.1 mA. The large sink and limit gates hang from local mirrors, because 184 PMOS units on PG slowed every mirror at enable and took the start-up at tt from 790 to 1120 ns.
+
+Two DC states came up while the replica's drive was made smaller. With the replica follower's drain limit cut from 16 units to 4, the DC solve at slow_hot failed in both ranges (singular matrix in the replica's degeneration after gmin and source stepping), and with 16 units again it solved, so the limit stays at 16 units, eight times the 200 uA pull-down. A .nodeset on a node that does not exist stops ngspice with a syntax error, so every hint in netlist/pocketwave.spice must name a node of the present leaves.
+
+The driver is in every bias bench case. The bias bench now runs the replica and driver loops with the 100 pF block and with 10 nF, and meas/bias.py reads every loop_*.txt in the run folder after the six it must have, so pm_deg is the lowest of all of them.
+
+### Attempts on the DC block aims
+
+Figures are from scratch transients in the run folder (10 nF, 1 nF or 100 pF block, EN at 20 ns, RANGE falling at 5 us and rising at 10 us, 4 ns step limit, extracted array), read as the VCC current's settling to 2% and its peak over the final value.
+
+| Attempt | Change | Block | After EN | RANGE falling | RANGE rising |
+|---|---|---|---|---|---|
+| 0 | the design at 4845b8e | 100 pF | 840 ns, +11.2% | 328 ns, +4.4% | 387 ns, +28.2% |
+| 0 | the design at 4845b8e | 10 nF | 4613 ns, +60.0% | 2248 ns, +0.0% | not settled in 5 us, +115.7% |
+| 1 | driver with a Miller-node sink (gate on the first stage output) | 10 nF | not settled in 5 us, +96% | 1924 ns, +8.2% | 3991 ns, +68.0% |
+| 2 | class A output, 2.5 mA sink, 4.6 mA limit on PG | 100 pF | 1121 ns, +0.0% | 278 ns, +0.0% | 447 ns, +31.8% |
+| 2 | the same | 10 nF | 4642 ns, +90.2% | 1275 ns, +8.5% | 1631 ns, +47.3% |
+| 3 | limit and sink on local mirrors | 100 pF | 787 ns, +0.1% | 282 ns, +0.0% | 447 ns, +31.9% |
+| 3 | the same | 10 nF | 3783 ns, +99.1% | 1427 ns, +8.2% | 1707 ns, +48.1% |
+
+Attempt 1 sank too little after a rising edge, because its sink follows the first stage's output, which the Miller capacitor holds still until the second stage has slewed. Two causes remain in attempt 3. After EN with 10 nF the follower runs at its limit for about 3.5 us while the block charges at about 0.23 V/us, and the first stage's output sits at ground; it needs about 300 ns to climb back to the second stage's threshold once the taps pass BREF, so the taps overshoot by about 60 mV. After a rising RANGE edge the replica's own loop (3 to 6 MHz) and the driver (4 MHz with 100 pF, 1 to 1.5 MHz with 10 nF) both lag the switches, whose gate R-C moves the degeneration within about 100 ns. A loop has to cross near 15 MHz to hold the taps within 10 mV of such an edge, which the in-band rule for the tap loop does not allow, so the next step is an anti-windup clamp on the first stage and a faster replica loop, or the slower RNGS edge as the fallback.
+
+### DC solution with the driver
+
+The sparam bench at the crossing fast_hot_low now solves (S21 12.05 and 4.98 dB), and the plain and bias benches solve at tt, slow_cold and fast_cold. At slow_hot the committed circuit does not solve from the plain deck or in the bias bench: the first Newton step sends the HBTs' thermal nodes to NaN, and gmin and source stepping fail. A transient from power-up at slow_hot settles at 23.07 mA, so the circuit has its operating point there and the fault is in the Newton path. In copies of the slow_hot plain run, neither base-node hints 0.1 V lower, nor base hints of 0.80 V with the middle nodes at 0.95 V, nor no hints on the base nodes, nor the driver's hints removed, nor a hint on the limit mirror's gate, nor an ideal driver (VBB copied from BREF) solved. An earlier driver (limit and sink on PG) solved slow_hot in a scratch deck, and in the signoff deck it landed on a 1.75 mA state with the amplifier off, a second DC state that is not understood yet.
