@@ -173,3 +173,5 @@ Attempt 1 sank too little after a rising edge, because its sink follows the firs
 ### DC solution with the driver
 
 The sparam bench at the crossing fast_hot_low now solves (S21 12.05 and 4.98 dB), and the plain and bias benches solve at tt, slow_cold and fast_cold. At slow_hot the committed circuit does not solve from the plain deck or in the bias bench: the first Newton step sends the HBTs' thermal nodes to NaN, and gmin and source stepping fail. A transient from power-up at slow_hot settles at 23.07 mA, so the circuit has its operating point there and the fault is in the Newton path. In copies of the slow_hot plain run, neither base-node hints 0.1 V lower, nor base hints of 0.80 V with the middle nodes at 0.95 V, nor no hints on the base nodes, nor the driver's hints removed, nor a hint on the limit mirror's gate, nor an ideal driver (VBB copied from BREF) solved. An earlier driver (limit and sink on PG) solved slow_hot in a scratch deck, and in the signoff deck it landed on a 1.75 mA state with the amplifier off, a second DC state that is not understood yet. What the Newton path needed was a stiffer BREF: with the replica follower's pull-down raised from 200 uA to 800 uA the plain deck solved slow_hot in both ranges, but the bias bench's low-range replica case still failed, and with 1.2 mA and the follower's limit raised from 1.6 to 3.2 mA every bias case solved too (bias_pm 68.6 deg at slow_hot). A pull-down of 400 uA failed that case again. The replica's base node carries nothing else, so its follower's current sets how far a Newton step can move it, much as the base line and its bypass did when the replica drove VBB itself.
+
+That change was taken back out. With the 1.2 mA pull-down and the 3.2 mA limit, the function bench at slow_hot read a VCC current that had not settled by the end of its quiet window, the headroom bench at tt (VCC 3.6 V) stopped in ngspice, and the plain deck at slow_cold no longer solved, where the driver without that change met each of them (start-up 850.5 ns at slow_hot, vce_max 1.384 V at tt, plain 23.67 and 23.72 mA at slow_cold). So the committed replica keeps the 200 uA pull-down and the 1.6 mA limit, and bias_pm and the plain deck at slow_hot stay open.
