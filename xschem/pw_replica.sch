@@ -192,26 +192,26 @@ T {isolates PG from the follower's drain} 1900 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1860 -700 0 0 {name=CPF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 -730 0 0 {name=lCPFp sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1860 -670 0 0 {name=lCPFm sig_type=std_logic lab=PGF}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -500 0 0 {name=MP3 l=0.5u w=20u ng=1 m=32 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -500 0 0 {name=MP3 l=0.5u w=20u ng=1 m=16 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 -470 0 1 {name=lMP3d sig_type=std_logic lab=FD}
 C {devices/lab_pin.sym} 1840 -500 0 0 {name=lMP3g sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 1880 -530 0 1 {name=lMP3s sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1880 -500 0 1 {name=lMP3b sig_type=std_logic lab=VCC}
-T {3.2 mA limit, well above the pull-down, so the follower never starves in a Newton step} 1900 -570 0 0 0.2 0.2 {}
+T {1.6 mA limit, eight times the pull-down, so the follower never starves in a Newton step} 1900 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -300 0 0 {name=MNF l=0.5u w=40u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 -330 0 1 {name=lMNFd sig_type=std_logic lab=FD}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=lMNFg sig_type=std_logic lab=REPC}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=lMNFs sig_type=std_logic lab=BREF}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=lMNFb sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -100 0 0 {name=MN2 l=1u w=40u ng=1 m=12 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -100 0 0 {name=MN2 l=1u w=40u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 -130 0 1 {name=lMN2d sig_type=std_logic lab=BREF}
 C {devices/lab_pin.sym} 1840 -100 0 0 {name=lMN2g sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1880 -70 0 1 {name=lMN2s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 -100 0 1 {name=lMN2b sig_type=std_logic lab=GND}
-T {about 1.2 mA pull-down, so BREF is stiff enough for the DC solve at slow_hot} 1900 -170 0 0 0.2 0.2 {}
+T {about 200 uA pull-down} 1900 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 100 0 0 {name=MKB l=0.5u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 70 0 1 {name=lMKBd sig_type=std_logic lab=BREF}
