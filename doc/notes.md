@@ -245,3 +245,48 @@ The low-band aim is not met: the peak is 1.66 to 1.98 dB over both ranges with V
 ## A VCS hint above VCC stopped the compression bench
 
 With RET fed through 14 ohm, VCS settles at 3.05 V at tt, and the first hint was set to that. At slow_hot VCC is 3.0 V, and the compression bench's low-range operating point then failed after gmin and source stepping. The VCS hint is now 2.95 V, below VCC at every corner, and the collector line hints are 1.95 V, the solved tt value. With the line hints at 1.97 V the same run still failed, so the solve is close to its edge there.
+
+## The collector feed as a current source
+
+The low band needs RET to see only XCBY from about 10 MHz up. We measured how high the feed must be with an ideal one: in a copy of the sparam run at tt and VCC 3.0 V (VBB held by 1 F, each cell's XCS at 33 um, 1 uF blocks), VCS was fed from an ideal source through 1 H and loaded in the band by a resistor to AC ground, in series with the 14 ohm XRF.
+
+| Feed in the band | Lower edge, high / low range | Peak, high / low range |
+|---|---|---|
+| 150 ohm | 19.5 / 18.0 MHz | 0.35 / 0.48 dB |
+| 314 ohm | 11.8 / 10.5 MHz | 0.18 / 0.31 dB |
+| 1214 ohm | below 10 MHz | 0.00 / 0.11 dB |
+
+So about 150 ohm of real feed impedance is already enough at tt. The same copy with the committed supply gave 33.2 / 30.8 MHz and 0.43 / 0.54 dB at VCC 3.3 V, and 53.3 / 50.9 MHz at slow_hot (VCC 3.0 V).
+
+A saturated pass device gives that with little drop. The 5 mm sg13_hv_pmos (L 0.45 um) at 18 mA, ss and 85 C, has a saturation voltage of 0.27 V, 94.6 mS of gm, 5.25 pF of Cgs and 0.82 pF of gate-drain overlap. Its output resistance is 104 ohm at a Vds of 0.3 V, 228 ohm at 0.4 V and 609 ohm at 0.6 V. A 10 mm device gives 175 and 361 ohm at 0.3 and 0.4 V, and 20 mm 260 and 464 ohm (DC sweeps of one device). The overlap couples the drain into the gate, so the gate must be held to VCC by a capacitor much larger than the overlap: with 100 pF the coupled conductance is about 0.8 mS, against the 1.6 mS of the device's own output conductance at 0.6 V.
+
+### Attempts on the current-source feed
+
+Each attempt was run on scratch copies of the sparam run (as above, full sweeps unless noted) and, where noted, of the bias, function and headroom runs at tt with the same cells. Edges and peaks are high range / low range.
+
+| Attempt | Change | Figures |
+|---|---|---|
+| 5 | Miller capacitor removed, 100 pF cmim from the gate to VCC, error amplifier pair 2u/8u with 1:1 mirrors, so the gate is the dominant pole | tt, VCC 3.6 V: 15.1 / 13.2 MHz, 0.00 / 0.09 dB, Vds 0.43 V, supply loop 89.7 deg at 0.41 MHz (bias copy). tt, VCC 3.0 V: the pass device is fully on (Vds 0.05 V), 58.1 / 55.8 MHz (coarse sweep above 1 GHz) |
+| 6 and 7 | gate clamp for low VCC: a 1/100 replica of the pass device on ISUP, and an NMOS follower that holds the gate no lower than the replica's gate | tt, VCC 3.0 V: Vds 0.11 and 0.13 V, 52.9 and 50.1 MHz, because the clamp was set near 25 mA |
+| 8 | the clamp set near 20 mA, XRF removed (RET on VCS) | see the table below. Supply loop at tt and VCC 3.6 V: 89.7 deg at 0.41 MHz (bias copy). Function copy at tt: the amplifier did not start (1.51 mA in the quiet window). Headroom copy at tt, VCC 3.6 V: stopped at states 2, 3 and 6, not enabled |
+| 9 | attempt 8 with start-up helpers: a comparator that ties the gate to the replica's gate (1 mA) while the line is low, and a 20u PMOS pull-up while it is high | function at tt: no start (2.53 mA). With the cells still held, the line reached 3.20 V at 260 ns into the run (EN rises at 20 ns) |
+| 10 | attempt 9 with a 100u NMOS shunt on VCS in place of the pull-up | function at tt: not settled by the quiet window. C1 swung between 0.9 and 3.2 V, and VCS fell below C1, because the shunt acts at RET while the comparator senses C1 behind the termination and the output capacitor |
+| 11 | attempt 9 with 100u helpers, 2 mA replica and a 100 uA comparator | function at tt: no start (3.95 mA). The line went from 0.3 V to VCC in 70 ns and the cells were never released |
+
+Attempt 8 in the sparam copies:
+
+| Corner, VCC | Vds of the pass device | C1 | Lower edge | Peak | bw_hi | S22 high range |
+|---|---|---|---|---|---|---|
+| tt, 3.0 V (coarse above 1 GHz) | 0.23 V | 1.94 V | 39.9 / 37.5 MHz | 0.30 / 0.41 dB | | -12.12 dB |
+| tt, 3.3 V | | | 14.1 / 12.5 MHz | 0.00 / 0.05 dB | 56.08 GHz | -11.71 dB |
+| tt, 3.6 V | 0.69 V | 2.07 V | below 10 MHz | 0.00 / 0.00 dB | 56.12 GHz | -11.70 dB |
+| slow_cold, 3.0 V | 0.14 V | 1.98 V | 57.1 / 54.4 MHz | 0.25 / 0.39 dB | 51.26 GHz | -12.91 dB |
+| slow_cold, 3.6 V | 0.41 V | 2.29 V | 15.2 / 13.2 MHz | 0.00 / 0.10 dB | 51.64 GHz | -12.70 dB |
+| slow_hot, 3.0 V | 0.18 V | 1.96 V | 51.0 / 48.6 MHz | 0.29 / 0.44 dB | 49.50 GHz | -12.68 dB |
+| slow_hot, 3.6 V | 0.47 V | 2.25 V | 13.3 / 11.6 MHz | 0.00 / 0.09 dB | 50.08 GHz | -12.54 dB |
+| fast_cold, 3.0 V | 0.45 V | 1.76 V | 15.0 / 13.2 MHz | 0.08 / 0.18 dB | 64.79 GHz | -10.89 dB |
+| fast_cold, 3.6 V (coarse above 1 GHz) | | 1.87 V | 11.0 / below 10 MHz | 0.00 / 0.07 dB | | -11.24 dB |
+
+Without XRF the line sits higher at VCC 3.0 V than it does today (1.96 V at slow_hot against 1.84 V), because the saturated pass device drops less than the 14 ohm did. The misses at VCC 3.0 V are at the slow corners, where the replica clamp lets the pass device carry about 20 mA and pushes it into the knee (0.14 V at slow_cold). The replica runs at a Vds of about 1 V and the pass device at 0.2 V, so their ratio moves with the corner. A clamp that holds Vds itself, not the gate, would fix that.
+
+The cause of every start-up failure is the same. A current-source feed into the cells, which are current sources too, leaves the line's level to the supply loop alone, and that loop has to cross over well below 10 MHz. While the cells are held off, any pass current charges the line's 35 pF or so at tens of mV per ns, so the line reaches VCC long before a gate held by 100 pF can follow. The old supply avoided that with its fast loop. None of attempts 5 to 11 was committed, and pw_csup is unchanged. What is left to try is a start-up that brings the pass current up with the cells' current rather than ahead of it, which needs a signal from the bias generator (the replica's current, or a line-good that releases the cells and the feed together).
