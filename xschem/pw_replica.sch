@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 1880 730 0 1 {name=lMLRs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 700 0 1 {name=lMLRb sig_type=std_logic lab=GND}
 T {holds the cells off until the line is up} 1900 630 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 1100 0 0 {name=hints only_toplevel=false value=".nodeset v(repc)=1.87 v(fd)=3.28 v(pgf)=2.22 v(rc2)=1.85 v(ncg)=3.2
-.nodeset v(rbase)=0.898 v(bref)=0.898
+.nodeset v(rbase)=0.97 v(bref)=0.97
 .nodeset v(etail)=1.63 v(ea)=0.81 v(eb)=0.79 v(cz)=0.79
 .nodeset v(repm)=1.045 v(vcas)=1.91
 .nodeset v(xqr1.t)=8.9 v(xqr2.t)=7.2"}

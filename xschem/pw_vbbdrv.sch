@@ -165,6 +165,6 @@ C {sg13g2_pr/rhigh.sym} 900 1100 0 0 {name=RBL w=0.5e-6 l=68e-6 model=rhigh body
 C {devices/lab_pin.sym} 900 1070 0 0 {name=lRBLp sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 900 1130 0 0 {name=lRBLm sig_type=std_logic lab=GND}
 T {bleed for IREF open} 940 1030 0 0 0.2 0.2 {}
-T {Values at tt, enabled. VBB and the taps take their high-range values, as in the top level.} 60 1500 0 0 0.2 0.2 {}
+T {Values at tt, enabled. VBB and the taps sit between the two ranges' values, as in the top level.} 60 1500 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 1560 0 0 {name=hints only_toplevel=false value=".nodeset v(etail)=2.3 v(da)=0.77 v(dy)=0.76 v(cz)=0.76 v(gx)=2.24 v(nk)=0.84
-.nodeset v(taps)=0.897 v(refs)=0.897 v(vbb)=0.899 v(bref)=0.898"}
+.nodeset v(taps)=0.97 v(refs)=0.97 v(vbb)=0.97 v(bref)=0.97"}

@@ -306,3 +306,59 @@ Each entry is the lower 3-dB edge and the largest gain above the 2 GHz value. Wi
 At tt the committed bench gave peaks of 5.39 and 5.66 dB with the old CS, so the shunts account for about 1.35 dB of the hump in both ranges. The largest S22 from 100 MHz to 2 GHz went from -2.80 to -2.20 dB at tt. It sits at 100 MHz, where the shunts now load the line through 455 ohm, and the series output capacitor and the termination's return already set that row (see above).
 
 The cell bench keeps K at least 2.78, mu at least 1.112 and the lowest input real part at least 10.5 ohm in both ranges at tt, slow_hot, slow_cold and fast_cold, since CS is a short above 1 GHz in either size. The supply loop's margin at tt fell from 60.5 to 58.1 deg with the extra 7.2 pF of shunt on the line, and the start-up at tt moved from 864.6 to 867.6 ns. The compression bench at tt gives OP1dB 4.82 dBm in the high range and IP1dB 0.33 dBm in the low range, and the largest Vce in the headroom bench is 1.463 V at slow_hot (1.460 V with the old CS).
+
+## The first Newton step and the HBTs' thermal nodes
+
+Every npn13G2 carries a thermal node (t inside the kit's subcircuit, VBIC self-heating with an Rth of 3.3 to 11 kK/W). Where t has no hint, the first Newton steps from the hinted point can run that node away in temperature until the solution holds NaN ("The temperature limiting function received NaN"). The other hints are then lost and the solve is left to gmin stepping, which is why single hints seemed to move the outcome at random. A single npn13G2 on ideal sources at slow_hot prints the NaN with Vbe at 0 V or 0.9 V, and prints none with a .nodeset on its t. The replica's and the range reference's HBTs were already hinted, so the twelve cell HBTs were the ones left.
+
+pocketwave now hints the cells' thermal nodes at 8.7 K (lower HBT) and 10.7 K (cascode), the solved values at slow_hot, under both views' names: xarray.x1_xq1.t for the extracted array and xarray.x1.xq1.t for the schematic one. ngspice ignores the names of the other view with a warning ("Nodeset on non-existent node"). Note that signoff rewrites xarray.x1_xq1.t to xarray.x1_xq1_t in the extracted runs (its schematic-to-extracted renaming also takes the dot before the kit device's own node), so those runs still lose the twelve hints and start with the NaN. Hand copies of the signoff runs with the names put back solve directly.
+
+Two more hints were off once the first step held:
+
+- The base nets (B1 to B6, RFIN, VBB, BREF and the leaves' copies) move with RANGE since the replica drives its own base, so the tt high-range value of 0.898 V was 0.1 V off in the low range. They are now hinted at 0.97 V, between the ranges.
+- At VCC 3.0 V with slow MOS the collector supply is in dropout. Its pass gate sits at 0.01 to 0.04 V, VCS at 2.97 V and C1 at 1.81 to 1.84 V, against a hint of VCC minus 0.93 V. The gate is now hinted at 0.03 V below a vcc_op of 3.15 V. At fast_hot_low (also 3.0 V) the supply regulates, with the gate at 2.16 V, so no hint on VCC alone fits both corners (see attempts 6 and 7).
+
+| Solved base and emitter (V) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| B1, high range | 0.898 | 0.867 | 0.948 | 0.922 |
+| B1, low range | 1.004 | 0.976 | 1.063 | not read |
+| E1, high and low range | 0.035, 0.140 | 0.037, 0.145 | 0.036, 0.149 | 0.033, not read |
+
+### Attempts
+
+Figures are from op-only copies of the schematic bench (each range from a fresh ngspice, signoff's cells) and of the slow_hot compression run (KLU, both ranges). A case counts as direct with no NaN and no gmin stepping.
+
+| Attempt | Change | Schematic view, 8 cases | Extracted, names as signoff writes them | Extracted, names put back |
+|---|---|---|---|---|
+| 0 | as at the start | 2 direct, low range at slow_hot fails, high range at slow_cold singular | tt direct only | not run |
+| 1 | cell thermal hints | 5 direct, low range singular at tt and fast_cold | not run | slow_hot direct in both ranges (23.35, 23.38 mA) |
+| 2 | 1 and no base hints | 7 direct, high range at slow_cold fails | compression at tt fails in signoff | tt fails, 3 others direct |
+| 3 | 2 and the pass gate hinted at 0.03 V below 3.15 V | 7 direct, tt low range on gmin | tt and slow_hot fail | tt fails |
+| 4 | 1 and base hints at 0.95 V, gate as 3 | 6 direct, slow_cold high range singular | slow_cold and tt direct | fast_cold low range lands on 10.6 mA |
+| 5 | 1 and base hints at 0.97 V, gate as 3 | 7 direct, fast_cold low range on gmin | tt and fast_cold direct, others on gmin | all four direct |
+| 6 | 5 with the gate hint on VCC again | slow_cold high range singular in signoff, fast_hot_low solves | compression at slow_cold stops in signoff | not run |
+| 7 | 5 with the dropout gate hint at 1.1 V | slow_cold solves, fast_hot_low low range singular in signoff | plain at slow_cold solves | not run |
+
+Attempt 5 is the committed one. Its one miss is the schematic bench at fast_hot_low, where the high range hits a singular matrix before gmin stepping recovers it (24.08 mA), and the schematic bench refuses any singular matrix. Attempts 6 and 7 each cost more. With 0.92 V on the base nets, the slow_cold low range landed on 4.7 mA in the extracted copy.
+
+### Bench figures with attempt 5
+
+Each from `signoff sim` on this tree, extracted array except the schematic bench.
+
+| Bench | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| compression, OP1dB hi / IP1dB lo (dBm) | 4.83 / 0.35 | 4.01 / 1.19 | 4.03 / 0.79 | 4.27 / -0.58 |
+| compression, VCC current hi / lo (mA) | 24.00 / 24.00 | 23.35 / 23.38 | 23.40 / 23.43 | 24.61 / 24.59 |
+| plain, hi / lo (mA) | 24.20 / 24.19 | 23.53 / 23.56 | 23.60 / 23.64 | 24.80 / 24.78 |
+| schematic, hi / lo (mA) | 24.20 / 24.19 | 23.53 / 23.56 | 23.60 / 23.64 | 24.80 / 24.78 |
+| sparam, s21 hi / lo (dB) | 12.01 / 4.47 | 10.37 / 3.37 | 11.45 / 3.72 | 13.51 / 5.53 |
+| bias, bias_pm (deg) | 57.9 | no operating point | 64.7 | 54.8 |
+| noise, nf_hi (dB) | 3.44 | 3.81 | 3.69 | 3.18 |
+| function, start-up (ns) / power hi (mW) | 823.1 / 78.9 | 875.3 / 66.8 | 813.1 / 70.2 | 703.7 / 88.6 |
+| headroom (VCC 3.6 V), vce_max (V) | stops | 1.486 | stops | stops |
+
+The sparam bench at fast_hot_low gives 12.09 and 5.05 dB. Its low-band rows (peak, s11_lf, s22_lf) miss as before, since they do not depend on the DC solve.
+
+The bias bench at slow_hot fails in its two supply cases only. They alter VCC to 3.6 V, while the hints were written from the corner's 3.0 V. In a copy with the names put back, the ten other cases solved, and with the hints written from 3.6 V the supply cases gave 23.955 and 23.954 mA. The bench has to give those cases hints at 3.6 V, for example from a second deck.
+
+The headroom bench stops at tt, slow_cold and fast_cold ("state 6 should be enabled, but VCC draws only 3.66 mA"). A copy of the fast_cold run with the hints and leaves of the tree at the start stops at the same state, so this fault was already there before this change and has nothing to do with it.
