@@ -3,15 +3,14 @@ pocketwave bias loops, loop gain and phase margin in both ranges
 .include netlist/pw_array.spice
 
 * The blocks of netlist/pocketwave.spice, repeated here so each loop can be broken between two nets:
-* BREF and the replica's base, the six base taps and the VBB driver's sense inputs, the replica's
-* middle node and the VCAS amplifier's sense input, and C1 and the collector supply's sense pin.
+* VBB and the replica's base feed, the replica's middle node and the VCAS amplifier's sense input,
+* and C1 and the collector supply's sense pin.
 xbufen en enl vddl 0 pw_pinbuf
 xbufrng range rng vddl 0 pw_pinbuf
 xshift enl enh vddl vcc 0 pw_lshift
 xenable enh c1 kill run lgb vcc 0 pw_enable
 xiref iref kill run ng pg isup vcc 0 pw_iref
-xreplica pg ng kill lgb rngs rbase vcas bref repm repe vcc 0 pw_replica
-xdrive pg kill bref s1 s2 s3 s4 s5 s6 vbb vcc 0 pw_vbbdrv
+xreplica pg ng kill lgb rngs vbbsense vcas vbb repm repe vcc 0 pw_replica
 xvcas pg kill c1 repe repmsense vcas vcc 0 pw_vcas
 xrngs rng run rngs rngsn vcc 0 pw_rngs
 xsup vcc enh isup vcs c1sense 0 pw_csup
@@ -22,7 +21,6 @@ xcoll rfout c1 c2 c3 c4 c5 c6 vcs 0 pw_coll_line
 cwvcas vcas 0 20f
 cwrngs rngs 0 30f
 cwvbb vbb 0 20f
-cwbref bref 0 10f
 cwvcs vcs 0 30f
 cwenh enh 0 10f
 cwin rfin 0 15f
@@ -32,42 +30,19 @@ cwout rfout 0 15f
 .nodeset v(enl)=1.2 v(kill)=0 v(lgb)=0.016 v(ng)=0.818
 .nodeset v(xshift.n1)=0 v(xshift.down)=0.014 v(xshift.yb)=0 v(xshift.ab)=0
 .nodeset v(xbufen.ab)=0
-.nodeset v(isup)=1.06 v(vbb)=0.97 v(bref)=0.97 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.95
-.nodeset v(c1)=1.95 v(c2)=1.95 v(c3)=1.95 v(c4)=1.95 v(c5)=1.95 v(c6)=1.95
-.nodeset v(b1)=0.97 v(b2)=0.97 v(b3)=0.97 v(b4)=0.97 v(b5)=0.97 v(b6)=0.97 v(rfin)=0.97
+.nodeset v(isup)=1.06 v(vbb)=0.899 v(vcas)=1.91 v(repm)=1.045 v(vcs)=2.81
+.nodeset v(c1)=1.97 v(c2)=1.97 v(c3)=1.97 v(c4)=1.97 v(c5)=1.97 v(c6)=1.97
+.nodeset v(b1)=0.898 v(b2)=0.898 v(b3)=0.898 v(b4)=0.898 v(b5)=0.898 v(b6)=0.898 v(rfin)=0.898
 .nodeset v(m1)=1.03 v(m2)=1.03 v(m3)=1.03 v(m4)=1.03 v(m5)=1.03 v(m6)=1.03
-
-* thermal nodes of the cells' HBTs, extracted and schematic names
-* An npn13G2 whose thermal node has no hint can run away in temperature on the first Newton steps
-* and reach NaN, which discards the other hints and leaves the solve to gmin stepping. Each view
-* ignores the other view's names with a warning.
-.nodeset v(xarray.x1_xq1.t)=8.7 v(xarray.x1_xq2.t)=10.7 v(xarray.x2_xq1.t)=8.7 v(xarray.x2_xq2.t)=10.7 v(xarray.x3_xq1.t)=8.7 v(xarray.x3_xq2.t)=10.7
-.nodeset v(xarray.x4_xq1.t)=8.7 v(xarray.x4_xq2.t)=10.7 v(xarray.x5_xq1.t)=8.7 v(xarray.x5_xq2.t)=10.7 v(xarray.x6_xq1.t)=8.7 v(xarray.x6_xq2.t)=10.7
-.nodeset v(xarray.x1.xq1.t)=8.7 v(xarray.x1.xq2.t)=10.7 v(xarray.x2.xq1.t)=8.7 v(xarray.x2.xq2.t)=10.7 v(xarray.x3.xq1.t)=8.7 v(xarray.x3.xq2.t)=10.7
-.nodeset v(xarray.x4.xq1.t)=8.7 v(xarray.x4.xq2.t)=10.7 v(xarray.x5.xq1.t)=8.7 v(xarray.x5.xq2.t)=10.7 v(xarray.x6.xq1.t)=8.7 v(xarray.x6.xq2.t)=10.7
-
 .nodeset v(enh)={vdd} v(run)={vdd-0.03} v(pg)={vdd-1.08} v(xshift.n2)={vdd}
-.nodeset v(xiref.pgs)={vdd-1.08} v(xreplica.pgf)={vdd-1.08} v(xreplica.fd)={vdd-0.02} v(xdrive.fd)={vdd-0.08}
+.nodeset v(xiref.pgs)={vdd-1.08} v(xreplica.pgf)={vdd-1.08} v(xreplica.fd)={vdd-0.02}
 .nodeset v(xenable.enhd)={vdd} v(xenable.nx)={vdd-0.02} v(xrngs.nb)={vdd-1.52}
 .nodeset v(xsup.gate)={vdd > 3.15 ? vdd-0.93 : 0.03} v(xsup.n1)={vdd-1.12} v(xsup.n2)={vdd-1.42} v(xsup.rd)={vdd-1.63}
 
 * loop breaks: the inductor closes each loop at DC, the capacitor injects the AC
-lreplica bref rbase 1e6
-creplica injreplica rbase 1
+lreplica vbb vbbsense 1e6
+creplica injreplica vbbsense 1
 vreplica injreplica 0 dc 0 ac 0
-ldrive1 b1 s1 1e6
-ldrive2 b2 s2 1e6
-ldrive3 b3 s3 1e6
-ldrive4 b4 s4 1e6
-ldrive5 b5 s5 1e6
-ldrive6 b6 s6 1e6
-cdrive1 injdrive s1 1
-cdrive2 injdrive s2 1
-cdrive3 injdrive s3 1
-cdrive4 injdrive s4 1
-cdrive5 injdrive s5 1
-cdrive6 injdrive s6 1
-vdrive injdrive 0 dc 0 ac 0
 lvcas repm repmsense 1e6
 cvcas injvcas repmsense 1
 vvcas injvcas 0 dc 0 ac 0
@@ -100,68 +75,42 @@ option numdgt=8
 
 let vhigh = @vrange[dc]
 
-* The replica and VBB driver loops run with the 100 pF block and with 10 nF, the VCAS loop at the
-* corner's VCC, and the supply loop at 3.6 V where it regulates, so VCC is altered only before the
-* supply cases. The loops not being measured are closed by a short inductor and a negligible capacitor.
+* The replica and VCAS loops run at the corner's VCC, the supply loop at 3.6 V where it regulates.
+* VCC is altered only once, before the supply cases.
+* The loops not being measured are closed by a short inductor and a negligible capacitor.
 * Every case starts from no plot at all, so a failed analysis can't leave old vectors to read.
-set loopof = ( replica replica drive drive replica replica drive drive vcas vcas supply supply )
-set rangeof = ( hi lo hi lo hi lo hi lo hi lo hi lo )
-set blockof = ( 100p 100p 100p 100p 10n 10n 10n 10n 100p 100p 100p 100p )
-set kindof = ( 1 1 2 2 1 1 2 2 3 3 4 4 )
-set highof = ( 1 0 1 0 1 0 1 0 1 0 1 0 )
-set largeof = ( 0 0 0 0 1 1 1 1 0 0 0 0 )
-foreach case 1 2 3 4 5 6 7 8 9 10 11 12
+set loopof = ( replica replica vcas vcas supply supply )
+set rangeof = ( hi lo hi lo hi lo )
+foreach case 1 2 3 4 5 6
   destroy all
   set loop = $loopof[$case]
   set range = $rangeof[$case]
-  set block = $blockof[$case]
-  let kind = $kindof[$case]
-  let high = $highof[$case]
-  let large = $largeof[$case]
-  if high = 1
+  let case = $case
+  if case = 1 or case = 3 or case = 5
     alter vrange dc = $&vhigh
   else
     alter vrange dc = 0
   end
-  if large = 1
-    alter cblock = 10e-9
-    set suffix = _10n
-  else
-    alter cblock = 100e-12
-    set suffix = ""
-  end
   alter lreplica = 1e-15
   alter creplica = 1e-21
-  alter @vreplica[acmag] = 0
-  foreach tap 1 2 3 4 5 6
-    alter ldrive{$tap} = 1e-15
-    alter cdrive{$tap} = 1e-21
-  end
-  alter @vdrive[acmag] = 0
   alter lvcas = 1e-15
   alter cvcas = 1e-21
-  alter @vvcas[acmag] = 0
   alter lsupply = 1e-15
   alter csupply = 1e-21
+  alter @vreplica[acmag] = 0
+  alter @vvcas[acmag] = 0
   alter @vsupply[acmag] = 0
-  if kind = 1
+  if case <= 2
     alter lreplica = 1e6
     alter creplica = 1
     alter @vreplica[acmag] = 1
   end
-  if kind = 2
-    foreach tap 1 2 3 4 5 6
-      alter ldrive{$tap} = 1e6
-      alter cdrive{$tap} = 1
-    end
-    alter @vdrive[acmag] = 1
-  end
-  if kind = 3
+  if case = 3 or case = 4
     alter lvcas = 1e6
     alter cvcas = 1
     alter @vvcas[acmag] = 1
   end
-  if kind = 4
+  if case >= 5
     alter vcc dc = 3.6
     alter lsupply = 1e6
     alter csupply = 1
@@ -170,20 +119,16 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
 
   * loop gain, positive at DC for negative feedback
   ac dec 20 10 100e9
-  if kind = 1
-    let gain = -v(bref)/v(rbase)
+  if case <= 2
+    let gain = -v(vbb)/v(vbbsense)
   end
-  * the driver senses the mean of the six taps
-  if kind = 2
-    let gain = -(v(b1)+v(b2)+v(b3)+v(b4)+v(b5)+v(b6))/6
-  end
-  if kind = 3
+  if case = 3 or case = 4
     let gain = -v(repm)/v(repmsense)
   end
-  if kind = 4
+  if case >= 5
     let gain = -v(c1)/v(c1sense)
   end
-  wrdata loop_{$loop}_{$range}{$suffix}.txt gain
+  wrdata loop_{$loop}_{$range}.txt gain
 
   * The loop counts only if the amplifier is enabled. The operating point is the plot before the ac one.
   setplot previous
@@ -191,18 +136,18 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
   let enabled = 0
   let icc = -i(vcc)*1000
   let enabled = v(enh)/v(vcc)
-  echo "i_vcc_{$loop}_{$range}{$suffix}_ma = $&icc"
+  echo "i_vcc_{$loop}_{$range}_ma = $&icc"
   if icc < 15
-    echo "amplifier not enabled, $loop loop, $range range, $block block"
+    echo "amplifier not enabled, $loop loop, $range range"
     quit 1
   end
   * the transient fallback of a failed op has been seen to settle near 43 mA
-  if icc > 33
-    echo "operating point is wrong, $loop loop, $range range, $block block"
+  if icc > 30
+    echo "operating point is wrong, $loop loop, $range range"
     quit 1
   end
   if enabled < 0.8
-    echo "ENH is not high, $loop loop, $range range, $block block"
+    echo "ENH is not high, $loop loop, $range range"
     quit 1
   end
 

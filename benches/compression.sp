@@ -30,8 +30,9 @@ rrange rangedrive range 200
 
 * A reltol of 1e-3 moves the 1-dB points by under 0.1 dB against 1e-4 and runs three times faster.
 * The sweep needs its fixed 2 ps step. Letting truncation error set the step read the 1-dB point
-* 0.7 dB low at tt.
-.options method=gear reltol=1e-3 klu
+* 0.7 dB low at tt. KLU would run faster, but its operating point fails at slow_hot with the
+* ground-end damping switch, where the default solver converges.
+.options method=gear reltol=1e-3
 
 .save v(emf) v(out) i(vcc)
 

@@ -9,9 +9,9 @@ C {devices/ipin.sym} 60 -970 0 0 {name=p2 lab=NG}
 C {devices/ipin.sym} 60 -940 0 0 {name=p3 lab=KILL}
 C {devices/ipin.sym} 60 -910 0 0 {name=p4 lab=LGB}
 C {devices/ipin.sym} 60 -880 0 0 {name=p5 lab=RNGS}
-C {devices/ipin.sym} 60 -850 0 0 {name=p6 lab=RBASE}
+C {devices/ipin.sym} 60 -850 0 0 {name=p6 lab=VBBSENSE}
 C {devices/ipin.sym} 60 -820 0 0 {name=p7 lab=VCAS}
-C {devices/opin.sym} 60 -790 0 0 {name=p8 lab=BREF}
+C {devices/opin.sym} 60 -790 0 0 {name=p8 lab=VBB}
 C {devices/opin.sym} 60 -760 0 0 {name=p9 lab=REPM}
 C {devices/opin.sym} 60 -730 0 0 {name=p10 lab=REPE}
 C {devices/iopin.sym} 60 -700 0 0 {name=p11 lab=VCC}
@@ -57,6 +57,10 @@ C {devices/lab_pin.sym} 260 270 0 0 {name=lCRMp sig_type=std_logic lab=REPM}
 C {devices/lab_pin.sym} 260 330 0 0 {name=lCRMm sig_type=std_logic lab=GND}
 T {1 pF, so the VCAS amplifier's tail step at enable cannot kick REPM up} 300 230 0 0 0.2 0.2 {}
 T {base and degeneration} 540 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 580 -900 0 0 {name=RT w=1e-6 l=4.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 580 -930 0 0 {name=lRTp sig_type=std_logic lab=VBBSENSE}
+C {devices/lab_pin.sym} 580 -870 0 0 {name=lRTm sig_type=std_logic lab=RBASE}
+T {six base currents in the termination, times four} 620 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 580 100 0 0 {name=RE1 w=14.3e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 70 0 0 {name=lRE1p sig_type=std_logic lab=REPE}
 C {devices/lab_pin.sym} 580 130 0 0 {name=lRE1m sig_type=std_logic lab=RE0}
@@ -127,7 +131,7 @@ C {sg13g2_pr/rppd.sym} 1220 760 0 0 {name=RGR w=0.5e-6 l=80e-6 model=rppd body=G
 C {devices/lab_pin.sym} 1220 730 0 0 {name=lRGRp sig_type=std_logic lab=RNGS}
 C {devices/lab_pin.sym} 1220 790 0 0 {name=lRGRm sig_type=std_logic lab=RGR}
 T {error amplifier} 1500 -1060 0 0 0.3 0.3 {}
-T {The emitter current is regulated, so a saturated replica cannot wind BREF up} 1500 -940 0 0 0.2 0.2 {}
+T {The emitter current is regulated, so a saturated replica cannot wind VBB up} 1500 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -840 0 0 {name=MPT l=2u w=20u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1560 -810 0 1 {name=lMPTd sig_type=std_logic lab=ETAIL}
@@ -184,7 +188,7 @@ C {sg13g2_pr/rppd.sym} 1540 760 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=GND 
 C {devices/lab_pin.sym} 1540 730 0 0 {name=lRZp sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1540 790 0 0 {name=lRZm sig_type=std_logic lab=EB}
 T {zero} 1580 690 0 0 0.2 0.2 {}
-T {base drive and holds} 1820 -1060 0 0 0.3 0.3 {}
+T {follower and holds} 1820 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1860 -900 0 0 {name=RPF w=0.5e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1860 -930 0 0 {name=lRPFp sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1860 -870 0 0 {name=lRPFm sig_type=std_logic lab=PGF}
@@ -198,27 +202,27 @@ C {devices/lab_pin.sym} 1880 -470 0 1 {name=lMP3d sig_type=std_logic lab=FD}
 C {devices/lab_pin.sym} 1840 -500 0 0 {name=lMP3g sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 1880 -530 0 1 {name=lMP3s sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1880 -500 0 1 {name=lMP3b sig_type=std_logic lab=VCC}
-T {1.6 mA limit, eight times the pull-down, so the follower never starves in a Newton step} 1900 -570 0 0 0.2 0.2 {}
+T {current limit for a grounded RFIN} 1900 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -300 0 0 {name=MNF l=0.5u w=40u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 -330 0 1 {name=lMNFd sig_type=std_logic lab=FD}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=lMNFg sig_type=std_logic lab=REPC}
-C {devices/lab_pin.sym} 1880 -270 0 1 {name=lMNFs sig_type=std_logic lab=BREF}
+C {devices/lab_pin.sym} 1880 -270 0 1 {name=lMNFs sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=lMNFb sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -100 0 0 {name=MN2 l=1u w=40u ng=1 m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1880 -130 0 1 {name=lMN2d sig_type=std_logic lab=BREF}
+C {devices/lab_pin.sym} 1880 -130 0 1 {name=lMN2d sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1840 -100 0 0 {name=lMN2g sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1880 -70 0 1 {name=lMN2s sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 -100 0 1 {name=lMN2b sig_type=std_logic lab=GND}
 T {about 200 uA pull-down} 1900 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 100 0 0 {name=MKB l=0.5u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 100 0 0 {name=MKB l=0.5u w=20u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1880 70 0 1 {name=lMKBd sig_type=std_logic lab=BREF}
+C {devices/lab_pin.sym} 1880 70 0 1 {name=lMKBd sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1840 100 0 0 {name=lMKBg sig_type=std_logic lab=KILL}
 C {devices/lab_pin.sym} 1880 130 0 1 {name=lMKBs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 100 0 1 {name=lMKBb sig_type=std_logic lab=GND}
-T {BREF to ground when off} 1900 30 0 0 0.2 0.2 {}
+T {VBB to ground when off} 1900 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 300 0 0 {name=MKR l=0.5u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1880 270 0 1 {name=lMKRd sig_type=std_logic lab=REPC}
@@ -226,7 +230,7 @@ C {devices/lab_pin.sym} 1840 300 0 0 {name=lMKRg sig_type=std_logic lab=KILL}
 C {devices/lab_pin.sym} 1880 330 0 1 {name=lMKRs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 300 0 1 {name=lMKRb sig_type=std_logic lab=GND}
 C {sg13g2_pr/rhigh.sym} 1860 500 0 0 {name=RBL w=0.5e-6 l=68e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1860 470 0 0 {name=lRBLp sig_type=std_logic lab=BREF}
+C {devices/lab_pin.sym} 1860 470 0 0 {name=lRBLp sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1860 530 0 0 {name=lRBLm sig_type=std_logic lab=GND}
 T {bleed for IREF open} 1900 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 700 0 0 {name=MLR l=0.5u w=10u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_hv_nmos spiceprefix=X
@@ -237,9 +241,9 @@ C {devices/lab_pin.sym} 1880 730 0 1 {name=lMLRs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1880 700 0 1 {name=lMLRb sig_type=std_logic lab=GND}
 T {holds the cells off until the line is up} 1900 630 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 60 1100 0 0 {name=hints only_toplevel=false value=".nodeset v(repc)=1.87 v(fd)=3.28 v(pgf)=2.22 v(rc2)=1.85 v(ncg)=3.2
-.nodeset v(rbase)=0.97 v(bref)=0.97
+.nodeset v(rbase)=0.898
 .nodeset v(etail)=1.63 v(ea)=0.81 v(eb)=0.79 v(cz)=0.79
-.nodeset v(repm)=1.045 v(vcas)=1.91
+.nodeset v(vbb)=0.899 v(vbbsense)=0.899 v(repm)=1.045 v(vcas)=1.91
 .nodeset v(xqr1.t)=8.9 v(xqr2.t)=7.2"}
 T {Values at tt, enabled, on nodes that do not follow RANGE. The HBTs' thermal nodes (t) are hinted too,} 60 1040 0 0 0.2 0.2 {}
 T {because a first Newton step from ambient drives their temperature to NaN.} 60 1070 0 0 0.2 0.2 {}
