@@ -74,19 +74,24 @@ set wr_singlescale
 option numdgt=8
 
 let vhigh = @vrange[dc]
+let vnominal = @vcc[dc]
 
 * The replica and VCAS loops run at the corner's VCC, the supply loop at 3.6 V where it regulates.
-* VCC is altered only once, before the supply cases.
+* VCC is altered before the supply cases and set back for the two 10 nF cases after them.
 * The loops not being measured are closed by a short inductor and a negligible capacitor.
 * Every case starts from no plot at all, so a failed analysis can't leave old vectors to read.
-set loopof = ( replica replica vcas vcas supply supply )
-set rangeof = ( hi lo hi lo hi lo )
-foreach case 1 2 3 4 5 6
+set loopof = ( replica replica vcas vcas supply supply replica replica )
+set rangeof = ( hi lo hi lo hi lo hi lo )
+foreach case 1 2 3 4 5 6 7 8
   destroy all
   set loop = $loopof[$case]
   set range = $rangeof[$case]
   let case = $case
-  if case = 1 or case = 3 or case = 5
+  set block = ""
+  if case >= 7
+    set block = _10n
+  end
+  if case = 1 or case = 3 or case = 5 or case = 7
     alter vrange dc = $&vhigh
   else
     alter vrange dc = 0
@@ -100,7 +105,12 @@ foreach case 1 2 3 4 5 6
   alter @vreplica[acmag] = 0
   alter @vvcas[acmag] = 0
   alter @vsupply[acmag] = 0
-  if case <= 2
+  * the last two cases repeat the replica loop behind a 10 nF block, back at the corner's VCC
+  if case >= 7
+    alter vcc dc = $&vnominal
+    alter cblock = 10e-9
+  end
+  if case <= 2 or case >= 7
     alter lreplica = 1e6
     alter creplica = 1
     alter @vreplica[acmag] = 1
@@ -110,7 +120,7 @@ foreach case 1 2 3 4 5 6
     alter cvcas = 1
     alter @vvcas[acmag] = 1
   end
-  if case >= 5
+  if case = 5 or case = 6
     alter vcc dc = 3.6
     alter lsupply = 1e6
     alter csupply = 1
@@ -119,16 +129,16 @@ foreach case 1 2 3 4 5 6
 
   * loop gain, positive at DC for negative feedback
   ac dec 20 10 100e9
-  if case <= 2
+  if case <= 2 or case >= 7
     let gain = -v(vbb)/v(vbbsense)
   end
   if case = 3 or case = 4
     let gain = -v(repm)/v(repmsense)
   end
-  if case >= 5
+  if case = 5 or case = 6
     let gain = -v(c1)/v(c1sense)
   end
-  wrdata loop_{$loop}_{$range}.txt gain
+  wrdata loop_{$loop}_{$range}{$block}.txt gain
 
   * The loop counts only if the amplifier is enabled. The operating point is the plot before the ac one.
   setplot previous
@@ -136,7 +146,7 @@ foreach case 1 2 3 4 5 6
   let enabled = 0
   let icc = -i(vcc)*1000
   let enabled = v(enh)/v(vcc)
-  echo "i_vcc_{$loop}_{$range}_ma = $&icc"
+  echo "i_vcc_{$loop}_{$range}{$block}_ma = $&icc"
   if icc < 15
     echo "amplifier not enabled, $loop loop, $range range"
     quit 1

@@ -1,5 +1,6 @@
-"""Phase margin and unity-gain frequency of the replica loop, the VCAS loop and the collector supply loop."""
+"""Phase margin and unity-gain frequency of every bias loop: replica, VBB driver, VCAS and collector supply."""
 
+import glob
 import math
 import os
 
@@ -60,17 +61,28 @@ def crossing(freq, gain):
     return unity, float(margin)
 
 
+def loop_files(folder):
+    """The six loops every run must have, then any further loop_*.txt (another loop, another DC block)."""
+    keys = [f"{loop}_{name}" for loop in LOOPS for name in RANGES]
+    found = sorted(os.path.basename(path)[5:-4] for path in glob.glob(os.path.join(folder, "loop_*.txt")))
+    return keys + [key for key in found if key not in keys]
+
+
+def describe(key):
+    loop, name, *block = key.split("_")
+    return f"{loop} loop, {name} range" + "".join(f", {part} block" for part in block)
+
+
 def measure(folder):
     margins, unities = {}, {}
-    for loop in LOOPS:
-        for name in RANGES:
-            path = os.path.join(folder, f"loop_{loop}_{name}.txt")
-            try:
-                unity, margin = crossing(*read_loop(path))
-            except rf.MeasureError as error:
-                raise rf.MeasureError(f"{loop} loop, {name} range: {error}")
-            margins[f"{loop}_{name}"] = margin
-            unities[f"{loop}_{name}"] = unity
+    for key in loop_files(folder):
+        path = os.path.join(folder, f"loop_{key}.txt")
+        try:
+            unity, margin = crossing(*read_loop(path))
+        except rf.MeasureError as error:
+            raise rf.MeasureError(f"{describe(key)}: {error}")
+        margins[key] = margin
+        unities[key] = unity
 
     figures = {"pm_deg": min(margins.values())}
     for key in margins:

@@ -78,7 +78,9 @@ def measure(folder, options):
     for name, start, stop in zip(EVENTS, starts, stops):
         final, settle, overshoot = span_figures(time, current, start, stop, options.final_window,
                                                 options.tolerance, rising_start=(name == "startup"))
-        if final < options.enabled_current:
+        # An amplifier that never started has no settling to measure. After a RANGE edge a low
+        # current at the span's end is a loop that has not recovered, which its figures show.
+        if name == "startup" and final < options.enabled_current:
             raise rf.MeasureError(f"the amplifier carries {final * 1e3:.4g} mA at the end of the {name} span")
         figures[f"{name}_settle_us"] = settle * 1e6
         figures[f"{name}_overshoot_pct"] = overshoot

@@ -161,3 +161,15 @@ def test_script_from_the_project_root(tmp_path):
     assert done.returncode == 0, done.stderr
     margin = min(reference(*case)[1] for case in cases.values())
     assert figures(done.stdout)["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_further_loops_count(tmp_path):
+    # a driver loop with a 10 nF block, found by its file name, sets the lowest margin
+    first, second = 1e4, 1e8
+    gain = 1.2 * second / first
+    write_loops(tmp_path, {"drive_hi_10n": (gain, first, second)})
+    result = bias.measure(str(tmp_path))
+    unity, margin = reference(gain, first, second)
+    assert result["pm_drive_hi_10n_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["pm_deg"] == result["pm_drive_hi_10n_deg"]
+    assert list(result)[-2:] == ["pm_drive_hi_10n_deg", "ugf_drive_hi_10n_mhz"]

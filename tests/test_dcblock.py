@@ -160,3 +160,15 @@ def test_script_from_the_project_root(tmp_path):
     done = run_script("dcblock", tmp_path, ARGUMENTS)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["i_vcc_rise_ma"] == pytest.approx(21.0, rel=1e-4)
+
+
+def test_low_current_after_an_edge_is_measured(tmp_path, capsys):
+    # the current has not come back after the rising edge: its figures say so, the run does not stop
+    def current(time):
+        base = supply_current(time)
+        return np.where(time >= RISE, 12e-3 * (1 + 0.5 * np.sin(2 * math.pi * time / 1.4e-6)), base)
+    write_run(tmp_path, current=current)
+    result = measure(tmp_path)
+    assert result["rise_settle_us"] == pytest.approx((END - RISE) * 1e6)
+    assert result["rise_overshoot_pct"] > 40
+    assert result["startup_settle_us"] == pytest.approx(TAU * math.log(50) * 1e6, abs=0.01)
