@@ -247,9 +247,27 @@ The low-band aim is not met: the peak is 1.66 to 1.98 dB over both ranges with V
 ## A VCS hint above VCC stopped the compression bench
 
 With RET fed through 14 ohm, VCS settles at 3.05 V at tt, and the first hint was set to that. At slow_hot VCC is 3.0 V, and the compression bench's low-range operating point then failed after gmin and source stepping. The VCS hint is now 2.95 V, below VCC at every corner, and the collector line hints are 1.95 V, the solved tt value. With the line hints at 1.97 V the same run still failed, so the solve is close to its edge there.
+## The VBB driver was taken back out
+
+The next three sections of these notes on VBB ("The VBB driver and the replica's own base", "The first Newton step and the HBTs' thermal nodes" and "VBB as an AC ground in the low band") describe a bias generator that was built, merged and then taken back out. The replica there drove its own base, and a separate driver held the mean of the base taps at it, sinking 2.4 mA and sourcing up to 4.5 mA, as design review K1 asks. Their figures come from that tree, and the present tree is the replica loop of the specification's landing with the new cell, collector line and collector shunts.
+
+It went because the headroom bench's power-up with VDDL first no longer started at tt, slow_cold and fast_cold ("state 6 should be enabled, but VCC draws only 3.7 to 5.2 mA"), so the locked vce_max row had no value. A copy of the tt run with the control nodes saved showed a relaxation oscillation. The driver brings VBB up within about 120 ns once the line-good hold releases, the cells then draw their current faster than the collector supply's pass gate can slew down (its pull-down is 3 units), VCS and C1 sag, the hold engages again, BREF collapses, and the cycle repeats every 100 to 200 ns for the rest of the window. The pass gate's pull-down was tried at 4, 5, 6 and 12 units, each in every corner's headroom run:
+
+| MPD units | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| 3 | stops at state 6 | stops at state 6 | 1.486 V | stops at state 6 |
+| 4 | 1.414 V | stops | 1.506 V | 1.335 V |
+| 5 | 1.421 V | 1.501 V | 1.520 V | 1.355 V |
+| 6 | 1.426 V | 1.520 V | 1.533 V | 1.369 V |
+| 12 | 1.505 V | not run | not run | not run |
+
+A faster pull-down lets the line overshoot its ceiling at the slow corners, which is what the 3 units were chosen against (see "The start-up waited and overshot"), so no size holds both. Slowing the driver instead (its drain limit at a third) made states 2 and 3 fail as well. A line-good hold with hysteresis, or a driver whose source current ramps with the pass device's, is the next step, and it was not built.
+
+With the driver out, the compression bench still found no operating point at slow_hot with KLU, which began with the ground-end damping switch (see "The damping switch moved to the ground end"). Copies with the supply gate hinted for dropout, and with the base hints at 0.95 or 0.97 V, failed the same way. With the default solver the same deck converges through gmin stepping (OP1dB 4.03 dBm, IP1dB 1.16 dBm at slow_hot) in 63 s on one core, against about 40 s with KLU, so the bench now runs the default solver. The collector supply's gate is hinted at 0.03 V below a vcc_op of 3.15 V, because at VCC 3.0 V with slow MOS the pass device is in dropout.
+
 ## The VBB driver and the replica's own base
 
-The replica now drives its own base (BREF) through its follower, and a separate driver (pw_vbbdrv) holds the mean of the six base taps at BREF. The taps are read through six 60k rhigh strips into one PMOS pair gate (10k with the gate capacitance, a pole near 16 MHz); BREF reaches the other gate through 10k, so both inputs see the same source resistance. The driver is the replica amplifier's pair and mirror (80u/4u, 40u/4u, 50 uA tail) with a Miller second stage, and its output is class A: an NMOS follower from VCC with a 4.5 mA drain limit and a constant 2.4 mA sink, so VBB sinks and sources at least 2.1 mA. The large sink and limit gates hang from local mirrors, because 184 PMOS units on PG slowed every mirror at enable and took the start-up at tt from 790 to 1120 ns.
+In that tree the replica drove its own base (BREF) through its follower, and a separate driver (pw_vbbdrv) holds the mean of the six base taps at BREF. The taps are read through six 60k rhigh strips into one PMOS pair gate (10k with the gate capacitance, a pole near 16 MHz); BREF reaches the other gate through 10k, so both inputs see the same source resistance. The driver is the replica amplifier's pair and mirror (80u/4u, 40u/4u, 50 uA tail) with a Miller second stage, and its output is class A: an NMOS follower from VCC with a 4.5 mA drain limit and a constant 2.4 mA sink, so VBB sinks and sources at least 2.1 mA. The large sink and limit gates hang from local mirrors, because 184 PMOS units on PG slowed every mirror at enable and took the start-up at tt from 790 to 1120 ns.
 
 Two DC states came up while the replica's drive was made smaller. With the replica follower's drain limit cut from 16 units to 4, the DC solve at slow_hot failed in both ranges (singular matrix in the replica's degeneration after gmin and source stepping), and with 16 units again it solved, so the limit stays at 16 units, eight times the 200 uA pull-down. A .nodeset on a node that does not exist stops ngspice with a syntax error, so every hint in netlist/pocketwave.spice must name a node of the present leaves.
 
@@ -357,12 +375,12 @@ The cause of every start-up failure is the same. A current-source feed into the 
 
 Every npn13G2 carries a thermal node (t inside the kit's subcircuit, VBIC self-heating with an Rth of 3.3 to 11 kK/W). Where t has no hint, the first Newton steps from the hinted point can run that node away in temperature until the solution holds NaN ("The temperature limiting function received NaN"). The other hints are then lost and the solve is left to gmin stepping, which is why single hints seemed to move the outcome at random. A single npn13G2 on ideal sources at slow_hot prints the NaN with Vbe at 0 V or 0.9 V, and prints none with a .nodeset on its t. The replica's and the range reference's HBTs were already hinted, so the twelve cell HBTs were the ones left.
 
-pocketwave now hints the cells' thermal nodes at 8.7 K (lower HBT) and 10.7 K (cascode), the solved values at slow_hot, under both views' names: xarray.x1_xq1.t for the extracted array and xarray.x1.xq1.t for the schematic one. ngspice ignores the names of the other view with a warning ("Nodeset on non-existent node"). Note that signoff rewrites xarray.x1_xq1.t to xarray.x1_xq1_t in the extracted runs (its schematic-to-extracted renaming also takes the dot before the kit device's own node), so those runs still lose the twelve hints and start with the NaN. Hand copies of the signoff runs with the names put back solve directly.
+That tree hinted the cells' thermal nodes at 8.7 K (lower HBT) and 10.7 K (cascode), the solved values at slow_hot, under both views' names: xarray.x1_xq1.t for the extracted array and xarray.x1.xq1.t for the schematic one. ngspice ignores the names of the other view with a warning ("Nodeset on non-existent node"). Note that signoff rewrites xarray.x1_xq1.t to xarray.x1_xq1_t in the extracted runs (its schematic-to-extracted renaming also takes the dot before the kit device's own node), so those runs still lose the twelve hints and start with the NaN. Hand copies of the signoff runs with the names put back solve directly.
 
 Two more hints were off once the first step held:
 
-- The base nets (B1 to B6, RFIN, VBB, BREF and the leaves' copies) move with RANGE since the replica drives its own base, so the tt high-range value of 0.898 V was 0.1 V off in the low range. They are now hinted at 0.97 V, between the ranges.
-- At VCC 3.0 V with slow MOS the collector supply is in dropout. Its pass gate sits at 0.01 to 0.04 V, VCS at 2.97 V and C1 at 1.81 to 1.84 V, against a hint of VCC minus 0.93 V. The gate is now hinted at 0.03 V below a vcc_op of 3.15 V. At fast_hot_low (also 3.0 V) the supply regulates, with the gate at 2.16 V, so no hint on VCC alone fits both corners (see attempts 6 and 7).
+- The base nets (B1 to B6, RFIN, VBB, BREF and the leaves' copies) move with RANGE since the replica drives its own base, so the tt high-range value of 0.898 V was 0.1 V off in the low range. They were hinted at 0.97 V, between the ranges.
+- At VCC 3.0 V with slow MOS the collector supply is in dropout. Its pass gate sits at 0.01 to 0.04 V, VCS at 2.97 V and C1 at 1.81 to 1.84 V, against a hint of VCC minus 0.93 V. The gate was hinted at 0.03 V below a vcc_op of 3.15 V, which the present tree keeps. At fast_hot_low (also 3.0 V) the supply regulates, with the gate at 2.16 V, so no hint on VCC alone fits both corners (see attempts 6 and 7).
 
 | Solved base and emitter (V) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -385,7 +403,7 @@ Figures are from op-only copies of the schematic bench (each range from a fresh 
 | 6 | 5 with the gate hint on VCC again | slow_cold high range singular in signoff, fast_hot_low solves | compression at slow_cold stops in signoff | not run |
 | 7 | 5 with the dropout gate hint at 1.1 V | slow_cold solves, fast_hot_low low range singular in signoff | plain at slow_cold solves | not run |
 
-Attempt 5 is the committed one. Its one miss is the schematic bench at fast_hot_low, where the high range hits a singular matrix before gmin stepping recovers it (24.08 mA), and the schematic bench refuses any singular matrix. Attempts 6 and 7 each cost more. With 0.92 V on the base nets, the slow_cold low range landed on 4.7 mA in the extracted copy.
+Attempt 5 was the one merged. Its one miss is the schematic bench at fast_hot_low, where the high range hits a singular matrix before gmin stepping recovers it (24.08 mA), and the schematic bench refuses any singular matrix. Attempts 6 and 7 each cost more. With 0.92 V on the base nets, the slow_cold low range landed on 4.7 mA in the extracted copy.
 
 ### Bench figures with attempt 5
 
@@ -408,3 +426,21 @@ The sparam bench at fast_hot_low gives 12.09 and 5.05 dB. Its low-band rows (pea
 The bias bench at slow_hot fails in its two supply cases only. They alter VCC to 3.6 V, while the hints were written from the corner's 3.0 V. In a copy with the names put back, the ten other cases solved, and with the hints written from 3.6 V the supply cases gave 23.955 and 23.954 mA. The bench has to give those cases hints at 3.6 V, for example from a second deck.
 
 The headroom bench stops at tt, slow_cold and fast_cold ("state 6 should be enabled, but VCC draws only 3.66 mA"). A copy of the fast_cold run with the hints and leaves of the tree at the start stops at the same state, so this fault was already there before this change and has nothing to do with it.
+
+## VBB as an AC ground in the low band
+
+The base termination returns to VBB, so between the VBB driver's loop crossover and the frequency where CBY takes over, the taps see the 50 ohm source in parallel with 50 ohm plus VBB's own impedance. In a copy of the tt sparam run with an AC current into VBB, that impedance read 46 to 50 ohm from 3 to 100 MHz, the driver follower's 100 ohm in parallel with the path through the line and the source. That is the 3 to 5 dB low-band peak that the sparam bench reads.
+
+Three attempts were run in a separate worktree, with `signoff sim` on the extracted array. Edges and peaks are high / low range.
+
+| Attempt | Change | Corner | Lower edge (MHz) | Peak (dB) | S11 100 MHz to 2 GHz (dB) | pm_deg |
+|---|---|---|---|---|---|---|
+| 0 | driver as built | tt | 19.9 / 19.1 | 3.19 / 3.35 | -6.94 / -6.72 | 57.9 |
+| 1 | 300 pF MOS bypass (sg13_lv_nmos 10u/4u, m=600, gate on VBB) beside CBY | tt | 28.7 / 26.8 | 0.39 / 0.50 | -25.9 / -25.6 | 51.8 |
+| 1 | the same | slow_cold | 51.6 / 49.0 | 0.36 / 0.50 | -24.9 / -22.5 | 51.9 |
+| 1 | the same | slow_hot | 51.8 / 49.2 | 0.37 / 0.52 | -25.8 / -23.1 | 57.9 |
+| 1 | the same | fast_cold | 27.1 / 26.2 | 0.45 / 0.52 | -24.6 / -24.5 | 46.8 |
+| 2 | the bypass and a super source follower (PMOS pull-up on VBB) | slow_cold, fast_cold | 46.9, 25.2 (high) | 0.36, 0.44 (high) | -23.5, -23.7 (high) | no operating point at tt and slow_hot |
+| 3 | the bypass and a five times wider follower | tt | 26.7 / 24.9 | 0.39 / 0.50 | -25.4 / -25.1 | 57.8, none at slow_hot |
+
+The bypass works in the band: 600 pF in a copy read the same 0.38 / 0.49 dB as 300 pF, so the remaining peak and the edges near 50 MHz at VCC 3.0 V are the output side's. It was not kept. With the bypass, the plain deck at tt lost its low-range operating point (an ideal 300 pF capacitor in a copy solved, and even one MOS unit did not), the driver's margin fell to 46.8 deg at fast_cold because the follower's 100 ohm and 300 pF put a pole near 7 MHz beside the 3 to 4 MHz crossover, and the start-up with 10 nF went from 4.93 to 5.19 us. A cmim bypass of the same value would take about 200,000 um2. The low-band rows stay pending with these figures.
