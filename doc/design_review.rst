@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, and H1 to H5 from the plan for the corners and the layout. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array at commit c844dba, the same run as the README's results.
+The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, H1 to H5 from the plan for the corners and the layout, J1 to J8 from the review of the landing with the corners, layout, model and datasheet, and K1 to K5 from a review of the plan for integration and the eight-cell variant. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array, named in the README's results (commit 725afd7).
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,68 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - high
      - The damping branch switched in for the low range only.
      - cell bench K, mu and lowest input real part in both ranges
+   * - J1
+     - With a 10 nF RFIN block the amplifier had not started 3 us after EN, and with 1 nF the VCC current overshot to 26.9 mA after EN and rang after a rising RANGE edge.
+     - high
+     - Open. A VBB driver holding the base taps was built and taken out, because the VDDL-first power-up then did not start (design notes, "The VBB driver was taken back out").
+     - dcblock bench at 100 pF, 1 nF and 10 nF at every corner: with 10 nF start-up 5.40 us and +52% at tt, not settled 6 us after a rising RANGE edge; rows pending. bias_pm 53.1 deg or more with 100 pF and 76.2 deg or more with 10 nF
+   * - J2
+     - The gain peaked 1.4 dB at 200 MHz and fell 3 dB at 50 MHz, with S22 near 0 dB below 200 MHz.
+     - medium
+     - 15.6 pF output capacitor as the last section's shunt, a 17.6 pF termination return fed through 14 ohm, cell shunts at the same 780 ps time constant, and the collector feed tried as a current source (not kept, it did not start).
+     - sparam bench's low-band sweep with 1 uF bench blocks: lower edge 25.5 MHz or less, peak 3.0 to 4.9 dB from VBB's impedance (pending)
+   * - J3
+     - The damping PMOS's well junction loaded every base tap and was in no simulation.
+     - medium
+     - The damping switch is an NMOS at the ground end of the branch, driven by the inverse range level RNGSN from pw_rngs, so a tap holds only the HBT base, metal and a capacitor plate.
+     - bragg bench on the redrawn extracted array, 4.83 fF a base landing, Bragg frequencies 62.4 GHz or more; cell bench K, mu and input real part in both ranges
+   * - J4
+     - The sparam bench found no DC point at the crossing fast_hot_low.
+     - medium
+     - Open. It solved with the VBB driver, which was taken out.
+     - ``make crossings`` was not run again on this design
+   * - J5
+     - The largest S22 from 2 to 35 GHz was -10.4 dB at fast_cold, and no row held it.
+     - medium
+     - Project rows s22_hi and s22_lo, and the output capacitor's lower plate as the last section's shunt.
+     - sparam bench, s22 rows at every corner: -11.0 dB or less
+   * - J6
+     - The layout script's size parameters work only at their drawn values.
+     - medium
+     - Open: belongs to the eight-cell variant.
+     - none yet
+   * - J7
+     - The model's band shape and low corner differ from the transistors.
+     - medium
+     - Open: belongs to the eight-cell variant's model work.
+     - none yet
+   * - J8
+     - The schematic view of the array had no low-range DC solution at slow_hot.
+     - medium
+     - Open. Hints on the cells' thermal nodes solved it in the VBB driver's tree, which was taken out.
+     - schematic bench (each range from a fresh ngspice on the schematic view): solves at tt, slow_cold and fast_cold, fails at slow_hot low range (pending)
+   * - K1
+     - After a RANGE edge a 10 nF block holds RFIN, so the taps stand about 41 mV off their level for about 1 us even with an ideal VBB source.
+     - high
+     - Open, with J1.
+     - dcblock bench, RANGE edges: 143 to 192% overshoot with 10 nF (pending)
+   * - K2
+     - A 34 pF output capacitor would cost S22 and the locked bandwidth at slow_hot.
+     - high
+     - 15.6 pF, its lower plate (89 fF, an estimate until it is drawn) in place of the last section's pad, and a 17.6 pF termination return.
+     - sparam bench: bw_hi 49.8 GHz or more, S22 -11.0 dB or less
+   * - K3
+     - A 300 pF VBB bypass in the old loop would land on the replica loop's crossover.
+     - medium
+     - Open. A 300 pF MOS bypass on the driven VBB took the peak to 0.5 dB but cost the plain deck's DC solution at tt, and was not kept.
+     - bias bench with 100 pF and 10 nF blocks
+   * - K4
+     - The eight-cell variant's Vce row was judged below its rated output.
+     - high
+     - Open: belongs to the eight-cell variant.
+     - none yet
+   * - K5
+     - Passives drawn inside the listed line leaves would never be simulated extracted.
+     - high
+     - Open: belongs to the drawing of the RF core.
+     - none yet
