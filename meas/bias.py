@@ -1,4 +1,4 @@
-"""Phase margin and unity-gain frequency of every bias loop: replica, VBB driver, VCAS and collector supply."""
+"""Phase margin and unity-gain frequency of every bias loop: replica (also behind a 10 nF block), VCAS and collector supply."""
 
 import glob
 import math

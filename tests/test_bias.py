@@ -164,7 +164,7 @@ def test_script_from_the_project_root(tmp_path):
 
 
 def test_further_loops_count(tmp_path):
-    # a driver loop with a 10 nF block, found by its file name, sets the lowest margin
+    # a further loop, found by its file name, sets the lowest margin
     first, second = 1e4, 1e8
     gain = 1.2 * second / first
     write_loops(tmp_path, {"drive_hi_10n": (gain, first, second)})
