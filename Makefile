@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 LEAVES := $(basename $(notdir $(wildcard xschem/pw_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := inductor bragg cell sparam compression function headroom bias noise
+BENCHES := inductor bragg cell sparam compression function headroom bias noise restart
 
 .PHONY: all netlist layout layout-png sim plots datasheet test deps pytest model signoff pending crossings clean
 .DELETE_ON_ERROR:

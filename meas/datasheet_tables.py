@@ -26,6 +26,7 @@ SOURCES = {
     "bragg": "extracted array",
     "plain": "extracted array",
     "dcblock": "extracted array",
+    "restart": "extracted array",
     "schematic": "schematic view",
     "array": "extracted array",
     "cell": "schematic",
