@@ -6,7 +6,8 @@ pocketwave headroom, every state at the corner's supply
 xdut rfin out en range iref vcc vddl 0 pocketwave vcc_op={vdd}
 
 * power-up with VCC first, later power-down and power-up with VDDL first
-* Windows leave the cells 800 ns to start after EN and the range 500 ns to settle.
+* Windows leave the cells 800 ns to start after EN (1000 ns, the datasheet's start-up time, after the
+* VDDL-first power-up at 2170 ns) and the range 500 ns to settle.
 vcc vcc 0 pwl(0 0 10n {vdd} 2050n {vdd} 2060n 0 2150n 0 2160n {vdd})
 vddl vddl 0 pwl(0 0 50n 0 60n {vddl} 2050n {vddl} 2060n 0 2100n 0 2110n {vddl})
 
@@ -68,7 +69,7 @@ end
 
 * Truncation error alone sets the step through the edges and tones, and the 2 ns limit
 * only spaces the points through the settled states.
-tran 10p 3100n 0 2n
+tran 10p 3220n 0 2n
 
 * largest Vce, the cells alone and every HBT
 let vce_cells = 0
@@ -89,8 +90,8 @@ end
 * supply current in each state: the Vce figure counts only if every enabled state really ran
 * windows: VDDL down, disabled, high range, low range, disabled again, IREF open, VDDL first
 * The VDDL-down window opens 25 ns after VCC is up, once the VCS crowbar has discharged what the ramp put there.
-compose starts values 35e-9 70e-9 900e-9 1450e-9 1700e-9 2000e-9 3050e-9
-compose stops values 50e-9 100e-9 920e-9 1470e-9 1740e-9 2050e-9 3100e-9
+compose starts values 35e-9 70e-9 900e-9 1450e-9 1700e-9 2000e-9 3170e-9
+compose stops values 50e-9 100e-9 920e-9 1470e-9 1740e-9 2050e-9 3220e-9
 compose enabled values 0 0 1 1 0 0 1
 let icc = -i(vcc)
 let failed = 0
