@@ -12,7 +12,7 @@ xenable enh c1 kill run lgb vcc 0 pw_enable
 xiref iref kill run ng pg isup vcc 0 pw_iref
 xreplica pg ng kill lgb rngs vbbsense vcas vbb repm repe vcc 0 pw_replica
 xvcas pg kill c1 repe repmsense vcas vcc 0 pw_vcas
-xrngs rng kill run rngs rngsn vcc 0 pw_rngs
+xrngs rng run rngs rngsn vcc 0 pw_rngs
 xsup vcc enh isup vcs c1sense 0 pw_csup
 xbase rfin b1 b2 b3 b4 b5 b6 vbb 0 pw_base_line
 xarray b1 b2 b3 b4 b5 b6 c1 c2 c3 c4 c5 c6 m1 m2 m3 m4 m5 m6 e1 e2 e3 e4 e5 e6

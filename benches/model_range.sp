@@ -4,9 +4,9 @@ pocketwave model parameters: range-switch gate level and its step response
 .include cells.spice
 
 * RANGE pin through the pin buffer into the switch-gate generator, which drives the six cells' gates.
-* RUN stands at VCC and KILL at 0 V, as the enable block holds them once the amplifier is on.
+* RUN stands at VCC, as the enable block holds it once the amplifier is on.
 xbuf range rng vddl 0 pw_pinbuf
-xrngs rng 0 vcc rngs rngsn vcc 0 pw_rngs
+xrngs rng vcc rngs rngsn vcc 0 pw_rngs
 cwrngs rngs 0 30f
 cwrngsn rngsn 0 30f
 

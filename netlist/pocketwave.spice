@@ -14,7 +14,7 @@ xenable ENH C1 KILL RUN LGB VCC GND pw_enable
 xiref IREF KILL RUN NG PG ISUP VCC GND pw_iref
 xreplica PG NG KILL LGB RNGS VBB VCAS VBB REPM REPE VCC GND pw_replica
 xvcas PG KILL C1 REPE REPM VCAS VCC GND pw_vcas
-xrngs RNG KILL RUN RNGS RNGSN VCC GND pw_rngs
+xrngs RNG RUN RNGS RNGSN VCC GND pw_rngs
 xsup VCC ENH ISUP VCS C1 GND pw_csup
 
 * operating-point hints on the nets between the blocks

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 60 -1000 0 0 {name=p1 lab=RNG}
-C {devices/ipin.sym} 60 -985 0 0 {name=p7 lab=KILL}
 C {devices/ipin.sym} 60 -970 0 0 {name=p2 lab=RUN}
 C {devices/opin.sym} 60 -940 0 0 {name=p3 lab=RNGS}
 C {devices/opin.sym} 60 -850 0 0 {name=p6 lab=RNGSN}
@@ -105,14 +104,26 @@ C {devices/lab_pin.sym} 880 -300 0 0 {name=lMSUg sig_type=std_logic lab=STRT}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=lMSUs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=lMSUb sig_type=std_logic lab=GND}
 T {kicks the core on} 940 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNK l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=lMNKd sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=lMNKg sig_type=std_logic lab=KILL}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=lMNKs sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 920 -100 0 1 {name=lMNKb sig_type=std_logic lab=GND}
-T {empties NA while KILL is high, so MNS frees STRT after any off time;} 940 -190 0 0 0.2 0.2 {}
-T {weak: tens of uA clear NA in tens of ns, and it barely loads NA when off} 940 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 270 0 1 {name=lMNKd sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 880 300 0 0 {name=lMNKg sig_type=std_logic lab=KB}
+C {devices/lab_pin.sym} 920 330 0 1 {name=lMNKs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 920 300 0 1 {name=lMNKb sig_type=std_logic lab=GND}
+T {empties NA while RUN is low, so MNS frees STRT after any off time} 940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MKP l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=lMKPd sig_type=std_logic lab=KB}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=lMKPg sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=lMKPs sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=lMKPb sig_type=std_logic lab=VCC}
+T {inverter on RUN, no static current} 940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MKN l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 70 0 1 {name=lMKNd sig_type=std_logic lab=KB}
+C {devices/lab_pin.sym} 880 100 0 0 {name=lMKNg sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 920 130 0 1 {name=lMKNs sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 920 100 0 1 {name=lMKNb sig_type=std_logic lab=GND}
 T {range select} 1180 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -900 0 0 {name=MXP l=0.45u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
