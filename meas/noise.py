@@ -1,4 +1,9 @@
-"""Noise figure of the high range from the input-referred noise of .noise."""
+"""Noise figure of the high range from the input-referred noise of .noise.
+
+The figure follows the standard definition, with the source's noise taken at 290 K. ngspice
+gives the source resistor the simulation temperature, so its own noise at that temperature is
+taken out of the input-referred total first, and what remains is the amplifier's added noise.
+"""
 
 import math
 import os
@@ -10,6 +15,7 @@ import rf
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0
+REFERENCE_KELVIN = 290.0
 
 
 def temperature_kelvin():
@@ -29,8 +35,12 @@ def noise_figure_db(freq, density, frequency, kelvin):
     if not freq[0] <= frequency <= freq[-1]:
         raise rf.MeasureError(f"{frequency / 1e9:g} GHz lies outside the noise sweep")
     power = np.interp(frequency, freq, density ** 2)
-    # F is total over source noise, with the source resistor at the circuit's own temperature as ngspice has it
-    return 10 * math.log10(power / (4 * BOLTZMANN * kelvin * SOURCE_OHM))
+    # input-referred total = source at the simulation temperature + the amplifier's added noise
+    added = power - 4 * BOLTZMANN * kelvin * SOURCE_OHM
+    if added <= 0:
+        raise rf.MeasureError(f"the input noise at {frequency / 1e9:g} GHz is no more than the source's own")
+    # F = 1 + added noise over the noise of the source at 290 K
+    return 10 * math.log10(1 + added / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM))
 
 
 def measure(folder):
@@ -45,7 +55,8 @@ def measure(folder):
     if np.any(np.diff(freq) <= 0):
         raise rf.MeasureError(f"{path}: frequencies do not rise")
 
-    print(f"note: noise figure referred to the source at {kelvin:.2f} K", file=sys.stderr)
+    print(f"note: noise figure referred to a source at {REFERENCE_KELVIN:g} K, the source resistor's own noise "
+          f"at {kelvin:.2f} K taken out", file=sys.stderr)
     return {
         "nf_hi_db": noise_figure_db(freq, density, 10e9, kelvin),
         "nf_hi_2g_db": noise_figure_db(freq, density, 2e9, kelvin),

@@ -14,8 +14,10 @@ TABLE = np.array([8.0, 6.0, 5.5, 5.0, 5.5, 7.0, 8.0, 10.0])
 
 
 def density(nf_db, celsius):
-    # input-referred EMF noise of a 50 ohm source at the circuit's temperature, times F
-    return np.sqrt(10 ** (np.asarray(nf_db) / 10) * 4 * BOLTZMANN * (celsius + 273.15) * 50)
+    # input-referred EMF noise: the 50 ohm source at the circuit's temperature, plus the
+    # amplifier's added noise, which is (F - 1) times the source's noise at 290 K
+    added = (10 ** (np.asarray(nf_db) / 10) - 1) * 4 * BOLTZMANN * 290 * 50
+    return np.sqrt(4 * BOLTZMANN * (celsius + 273.15) * 50 + added)
 
 
 def write_noise(folder, celsius=27.0, nf_db=TABLE, freq=FREQ, name="inoise_spectrum"):
@@ -34,11 +36,27 @@ def test_known_figures(tmp_path, monkeypatch, celsius):
 
 
 def test_temperature_is_in_kelvin(tmp_path, monkeypatch):
-    # the same spectrum read at 85 C instead of -20 C is 10 log(358.15/253.15) lower
+    # The same spectrum read at 85 C instead of -20 C: 105 K more of it is the source's own,
+    # so the added noise, and with it F - 1, is smaller by 105 K over 290 K.
     write_noise(tmp_path, -20.0)
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     result = noise.measure(str(tmp_path))
-    assert result["nf_hi_db"] == pytest.approx(5.0 - 10 * math.log10(358.15 / 253.15), abs=1e-6)
+    assert result["nf_hi_db"] == pytest.approx(10 * math.log10(10 ** 0.5 - 105 / 290), abs=1e-6)
+
+
+def test_reference_is_290_kelvin(tmp_path, monkeypatch):
+    # an amplifier that adds as much noise as a 290 K source has F = 2, whatever the simulation temperature
+    write_wrdata(tmp_path / "noise.txt", "frequency", FREQ,
+                 [("inoise_spectrum", np.sqrt(4 * BOLTZMANN * 50 * (358.15 + 290)) * np.ones_like(FREQ))])
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert noise.measure(str(tmp_path))["nf_hi_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_below_the_source(tmp_path, monkeypatch, capsys):
+    # less input noise than the 50 ohm source alone gives at 27 C
+    write_wrdata(tmp_path / "noise.txt", "frequency", FREQ,
+                 [("inoise_spectrum", np.sqrt(0.9 * 4 * BOLTZMANN * 50 * 300.15) * np.ones_like(FREQ))])
+    fails(tmp_path, monkeypatch, capsys, "no more than the source's own")
 
 
 def test_between_sweep_points(tmp_path, monkeypatch):
