@@ -64,7 +64,8 @@ def write_build(folder):
 
     run = folder / "spec" / "noise" / "tt"
     run.mkdir(parents=True)
-    density = np.sqrt(10 ** (NOISE_DB / 10) * 4 * BOLTZMANN * (27 + 273.15) * 50)
+    # the 50 ohm source at 27 C plus the amplifier's added noise, (F - 1) times a 290 K source's
+    density = np.sqrt(4 * BOLTZMANN * 50 * ((27 + 273.15) + (10 ** (NOISE_DB / 10) - 1) * 290))
     write_wrdata(run / "noise.txt", "frequency", FREQ, [("inoise_spectrum", density)])
     return folder
 
