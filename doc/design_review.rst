@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, H1 to H5 from the plan for the corners and the layout, J1 to J8 from the review of the landing with the corners, layout, model and datasheet, and K1 to K5 from a review of the plan for integration and the eight-cell variant. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array, named in the README's results (commit 725afd7).
+The plan was reviewed before circuit work by working concrete cases through it. The table keeps each fault, its severity, the fix and the test that covers it. Cases S1 to S3 come from a second reading of the plan, F1 to F6 from the first landing, G1 to G7 from the whole-circuit landing, H1 to H5 from the plan for the corners and the layout, J1 to J8 from the review of the landing with the corners, layout, model and datasheet, K1 to K5 from a review of the plan for integration and the eight-cell variant, and L1 and L2 from whole-circuit runs of restarts and of the power-up order. The figures in the last column come from one run of ``signoff run signoff/pocketwave.toml`` with the extracted array (commit 725afd7), and L1's from the run named in the README's results (commit 5e257b1).
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - The schematic view of the array had no low-range DC solution at slow_hot.
      - medium
      - Open. Hints on the cells' thermal nodes solved it in the VBB driver's tree, which was taken out.
-     - schematic bench (each range from a fresh ngspice on the schematic view): solves at tt, slow_cold and fast_cold, fails at slow_hot low range (pending)
+     - schematic bench (each range from a fresh ngspice on the schematic view): solves at tt, slow_cold and fast_cold, fails at slow_hot (pending)
    * - K1
      - After a RANGE edge a 10 nF block holds RFIN, so the taps stand about 41 mV off their level for about 1 us even with an ideal VBB source.
      - high
@@ -231,3 +231,13 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - high
      - Open: belongs to the drawing of the RF core.
      - none yet
+   * - L1
+     - After EN low or a VDDL dip, the range reference stayed off for tens of microseconds.
+     - high
+     - An inverter on RUN empties the core's gate line while RUN is low.
+     - restart bench: 10.38 dB high, 3.39 to 5.55 dB low
+   * - L2
+     - With VDDL and EN high while VCC rises to 3.6 V, a cascode HBT sees about 2.4 V.
+     - high
+     - None in the circuit: raise EN after VCC (datasheet, Power-up order).
+     - no bench runs this order
