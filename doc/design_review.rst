@@ -237,7 +237,7 @@ The plan was reviewed before circuit work by working concrete cases through it. 
      - An inverter on RUN empties the core's gate line while RUN is low.
      - restart bench: 10.38 dB high, 3.39 to 5.55 dB low
    * - L2
-     - With VDDL and EN high while VCC rises to 3.6 V, a cascode HBT sees about 2.4 V.
+     - With VDDL and EN high while VCC rises to 3.6 V, a cascode HBT exceeds the 1.5 V Vce limit.
      - high
      - None in the circuit: raise EN after VCC (datasheet, Power-up order).
      - no bench runs this order
