@@ -31,7 +31,7 @@ cblock src rfin 100p
 rload out 0 50
 
 .options method=gear reltol=1e-4 klu
-.save v(emf) v(out) i(vcc) v(xdut.xrngs.vref)
+.save v(emf) v(out) v(xdut.xrngs.vref)
 
 .control
 set num_threads=1
@@ -41,6 +41,6 @@ option numdgt=12
 
 * The truncation error holds the step near 2.5 ps inside the bursts; 2 ns carries the quiet spans.
 tran 5p 8.512u 0 2n
-wrdata restart.txt v(emf) v(out) i(vcc) v(xdut.xrngs.vref)
+wrdata restart.txt v(emf) v(out) v(xdut.xrngs.vref)
 .endc
 .end

@@ -30,9 +30,9 @@ def write_run(folder, gains=(11.0, 6.0, 6.0), vrefs=(1.15, 0.03, 0.003), names=N
         # a matched stage sees half the EMF, with some delay
         out = out + np.where(inside, 10 ** (gain / 20) * EMF / 2 * np.sin(2 * math.pi * FREQUENCY * time - 0.7), 0)
         vref = np.where(time >= start - 50e-9, level, vref)
-    names = names or ["v(emf)", "v(out)", "i(vcc)", "v(xdut.xrngs.vref)"]
+    names = names or ["v(emf)", "v(out)", "v(xdut.xrngs.vref)"]
     write_wrdata(folder / "restart.txt", "time", time,
-                 [(names[0], emf), (names[1], out), (names[2], -18e-3 * np.ones_like(time)), (names[3], vref)])
+                 [(names[0], emf), (names[1], out), (names[2], vref)])
 
 
 def measure(folder, arguments=ARGUMENTS):
@@ -76,7 +76,7 @@ def test_missing_file(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_reference_column(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, names=["v(emf)", "v(out)", "i(vcc)", "v(vref)"])
+    write_run(tmp_path, names=["v(emf)", "v(out)", "v(vref)"])
     fails(tmp_path, monkeypatch, capsys, "no column v(xdut.xrngs.vref)")
 
 

@@ -110,14 +110,15 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=lMNKd sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lMNKg sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 920 330 0 1 {name=lMNKs sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 920 300 0 1 {name=lMNKb sig_type=std_logic lab=GND}
-T {empties NA while RUN is low, so MNS frees STRT after any off time} 940 230 0 0 0.2 0.2 {}
+T {empties NA while RUN is low, so MNS frees STRT after any off time;} 940 210 0 0 0.2 0.2 {}
+T {1/0.45 um: NA is below 0.3 V within 30 ns of EN falling at every corner} 940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MKP l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=lMKPd sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=lMKPg sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=lMKPs sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=lMKPb sig_type=std_logic lab=VCC}
-T {inverter on RUN, no static current} 940 -170 0 0 0.2 0.2 {}
+T {inverter on RUN, no static current; 1/0.45 um, it drives only MNK's gate} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MKN l=0.45u w=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 70 0 1 {name=lMKNd sig_type=std_logic lab=KB}

@@ -444,3 +444,9 @@ Three attempts were run in a separate worktree, with `signoff sim` on the extrac
 | 3 | the bypass and a five times wider follower | tt | 26.7 / 24.9 | 0.39 / 0.50 | -25.4 / -25.1 | 57.8, none at slow_hot |
 
 The bypass works in the band: 600 pF in a copy read the same 0.38 / 0.49 dB as 300 pF, so the remaining peak and the edges near 50 MHz at VCC 3.0 V are the output side's. It was not kept. With the bypass, the plain deck at tt lost its low-range operating point (an ideal 300 pF capacitor in a copy solved, and even one MOS unit did not), the driver's margin fell to 46.8 deg at fast_cold because the follower's 100 ohm and 300 pF put a pole near 7 MHz beside the 3 to 4 MHz crossover, and the start-up with 10 nF went from 4.93 to 5.19 us. A cmim bypass of the same value would take about 200,000 um2. The low-band rows stay pending with these figures.
+
+## The range reference stayed off after EN low
+
+Cause: when RUN fell, MOFF cut pw_rngs' PMOS mirror but left NA, the gate line of MNA, MNB and MNS, charged. It leaked down only through MNA and QA, so for tens of microseconds after RUN returned MNS held STRT low and the delta-Vbe core stayed in its zero-current state, with RNGS and RNGSN near 0 V (5 to 7 dB in either range).
+
+Fix: an inverter on RUN (MKP, MKN) drives MNK, which holds NA at ground while RUN is low, so every restart begins from the state of a power-up. The restart bench and its four rows hold it (figures in the README's results). Two other forms of the discharge were built and taken out because each cost a DC solution elsewhere: a KILL pin driving a 1/0.45 um MNK (three sparam operating points) and a 0.5/4 um MNK (the compression bench at fast_cold). The whole amplifier's DC solve lands differently with any added device, so a change to a bias leaf needs the whole run, not one corner. The headroom bench's last enabled window now opens 1000 ns after EN, the datasheet's start-up time: with the reference running through the IREF-open window, as it should, the VDDL-first start at slow_hot and 3.6 V passes 15 mA 889 ns after EN. The commits of the mend carry the runs.
